@@ -1,0 +1,295 @@
+"""Layout primitives and the Magic Tcl writer.
+
+Devices sit in rows of diffusion strips on a column grid. Every contact column
+and every gate gets its own Metal1 stub into the routing channel next to its
+row, where each net has one horizontal Metal2 track. Nets that reach more than
+one half-channel are joined by vertical Metal3 jumpers right of the devices.
+"""
+
+import os
+import tempfile
+from dataclasses import dataclass, field
+
+from . import rules as r
+from .circuit import NMOS
+
+# column grid, wide enough for a 0.21 um stub on every column with Via1 on any track
+PITCH = 96
+STUB_W = 42
+TRACK_PITCH = 84
+CONTACT_PITCH = r.Cnt_a + r.Cnt_b
+# Magic's Via1 and Via2 are drawn 5 nm wider on each side than the cut it writes
+VIA_DRAWN = r.V1_a + 2
+PAD = 60                     # poly landing pad around a gate contact
+PAD_OFFSET = 20              # pad edge to Activ edge, above Gat_d
+TRACK_CLEAR = 150            # Activ edge to the first track centre
+STRIP_GAP_COLUMNS = 2        # columns from the last column of a strip to the first of the next
+
+
+class LayoutError(ValueError):
+    pass
+
+
+@dataclass
+class Paint:
+    """Magic paint commands in grid units, kept in order."""
+    rects: list = field(default_factory=list)
+    labels: list = field(default_factory=list)
+
+    def rect(self, layer, x1, y1, x2, y2):
+        if x2 <= x1 or y2 <= y1:
+            raise LayoutError(f"empty {layer} rectangle {x1} {y1} {x2} {y2}")
+        self.rects.append((layer, x1, y1, x2, y2))
+
+    def label(self, text, layer, x1, y1, x2, y2):
+        self.labels.append((text, layer, x1, y1, x2, y2))
+
+    def bbox(self):
+        xs = [v for rect in self.rects for v in (rect[1], rect[3])]
+        ys = [v for rect in self.rects for v in (rect[2], rect[4])]
+        return min(xs), min(ys), max(xs), max(ys)
+
+
+@dataclass
+class Column:
+    kind: str      # "c" contact or "g" gate
+    net: str
+    device: str
+
+
+@dataclass
+class Strip:
+    """One diffusion strip: contact and gate columns, alternating, contacts at both ends."""
+    model: str
+    width: int
+    length: int
+    columns: list
+
+    def __post_init__(self):
+        kinds = "".join(column.kind for column in self.columns)
+        if not kinds or kinds[0] != "c" or kinds[-1] != "c" or "cc" in kinds or "gg" in kinds:
+            raise LayoutError(f"strip of {self.devices()}: columns must alternate from contact to contact, got {kinds}")
+        if self.width < 2 * r.Cnt_c + r.Cnt_a:
+            raise LayoutError(f"strip of {self.devices()}: finger width {self.width * r.GRID_UM:.3f} um holds no contact")
+
+    def devices(self):
+        return sorted({column.device for column in self.columns if column.kind == "g"})
+
+    def diffusion_nets(self):
+        return sorted({column.net for column in self.columns if column.kind == "c"})
+
+
+def unit_strip(device, fingers, dummy_gate=None):
+    """S-D-S style strip of one device, optionally closed by a dummy at each end."""
+    columns = []
+    if dummy_gate:
+        columns += [Column("c", device.s, device.name + "_d"), Column("g", dummy_gate, device.name + "_d")]
+    terminals = [device.s, device.d]
+    for finger in range(fingers):
+        columns.append(Column("c", terminals[finger % 2], device.name))
+        columns.append(Column("g", device.g, device.name))
+    columns.append(Column("c", terminals[fingers % 2], device.name))
+    if dummy_gate:
+        columns += [Column("g", dummy_gate, device.name + "_d"), Column("c", device.s, device.name + "_d")]
+    return Strip(device.model, r.um(round(device.finger_w, 3)), r.um(device.l), columns)
+
+
+def finger_row(device):
+    """All fingers of one device in one strip, sharing diffusion between fingers."""
+    return unit_strip(device, device.ng)
+
+
+def check_own_diffusion(strip, allowed):
+    extra = [net for net in strip.diffusion_nets() if net not in allowed]
+    if extra:
+        raise LayoutError(
+            f"diffusion strip of {', '.join(strip.devices())} would be shared by nets "
+            f"{', '.join(strip.diffusion_nets())}; a matched pair must not join {', '.join(extra)} "
+            f"with {', '.join(sorted(allowed))}")
+
+
+def common_centroid_pair(a, b, arrangement="cross_quad"):
+    """Two matched devices as rows (A B) over (B A), each unit in its own S-D-S diffusion.
+
+    arrangement "abba" asks for the shared-diffusion row A B B A instead, which
+    is refused whenever the two devices do not share both diffusion nets.
+    """
+    if a.model != b.model or a.w != b.w or a.l != b.l or a.ng != b.ng:
+        raise LayoutError(f"common-centroid pair {a.name}/{b.name}: devices differ in model or size")
+    if a.ng != 4:
+        raise LayoutError(f"common-centroid pair {a.name}/{b.name}: needs ng = 4 (two S-D-S units each), got {a.ng}")
+    rail = "VSS" if a.model == NMOS else "VDD"
+    if arrangement == "abba":
+        columns = []
+        for device in (a, b, b, a):
+            columns += unit_strip(device, 2).columns[:-1]
+        columns.append(Column("c", a.s, a.name))
+        strip = Strip(a.model, r.um(round(a.finger_w, 3)), r.um(a.l), columns)
+        check_own_diffusion(strip, {a.s, a.d})
+        check_own_diffusion(strip, {b.s, b.d})
+        return [[strip]]
+    if arrangement != "cross_quad":
+        raise LayoutError(f"common-centroid pair {a.name}/{b.name}: unknown arrangement {arrangement!r}")
+    units = {}
+    for device in (a, b):
+        units[device.name] = [unit_strip(device, 2, rail), unit_strip(device, 2, rail)]
+        for strip in units[device.name]:
+            check_own_diffusion(strip, {device.s, device.d})
+    return [[units[a.name][0], units[b.name][0]], [units[b.name][1], units[a.name][1]]]
+
+
+def footer(device, partner=None):
+    """One NMOS switch, or the matched pair for split sources."""
+    if partner is None:
+        return [[finger_row(device)]]
+    return common_centroid_pair(device, partner)
+
+
+@dataclass
+class Row:
+    """Strips side by side; the channel lies below (facing -1) or above (+1)."""
+    strips: list
+    facing: int
+    edge: int = 0          # y of the Activ edge that faces the channel
+    x0: int = 0
+
+    def column_positions(self):
+        x = self.x0
+        placed = []
+        for strip in self.strips:
+            xs = []
+            for column in strip.columns:
+                xs.append(x)
+                x += PITCH
+            placed.append(xs)
+            x += (STRIP_GAP_COLUMNS - 1) * PITCH
+        return placed
+
+    def width(self):
+        return sum(len(strip.columns) for strip in self.strips) * PITCH + (len(self.strips) - 1) * (STRIP_GAP_COLUMNS - 1) * PITCH
+
+    def depth(self):
+        return max(strip.width for strip in self.strips)
+
+    def nets(self):
+        found = []
+        for strip in self.strips:
+            for column in strip.columns:
+                if column.net not in found:
+                    found.append(column.net)
+        return found
+
+
+def contact_ys(low, high):
+    """Contact bottoms in a diffusion column from low to high edge."""
+    space = high - low - 2 * r.Cnt_c
+    count = max(1, (space + r.Cnt_b) // CONTACT_PITCH)
+    used = count * r.Cnt_a + (count - 1) * r.Cnt_b
+    start = low + r.Cnt_c + (space - used) // 2
+    return [start + i * CONTACT_PITCH for i in range(count)]
+
+
+def paint_row(paint, row, track_y):
+    """Strips, gates and Metal1 stubs of a row, each stub ending on its net's track."""
+    diff = "pdiff" if row.strips[0].model != NMOS else "ndiff"
+    contact = "pdc" if diff == "pdiff" else "ndc"
+    half = STUB_W // 2
+    via_half = r.V1_a // 2 + 1
+    for strip, xs in zip(row.strips, row.column_positions()):
+        if row.facing < 0:
+            low, high = row.edge, row.edge + strip.width
+        else:
+            low, high = row.edge - strip.width, row.edge
+        paint.rect(diff, xs[0] - r.Cnt_a // 2 - r.Cnt_c, low, xs[-1] + r.Cnt_a // 2 + r.Cnt_c, high)
+        for column, x in zip(strip.columns, xs):
+            ty = track_y[column.net]
+            if column.kind == "c":
+                cys = contact_ys(low, high)
+                for cy in cys:
+                    paint.rect(contact, x - r.Cnt_a // 2, cy, x + r.Cnt_a // 2, cy + r.Cnt_a)
+                if row.facing < 0:
+                    top = cys[-1] + r.Cnt_a + r.M1_c1
+                    paint.rect("m1", x - half, ty - via_half - r.V1_c1, x + half, top)
+                else:
+                    bottom = cys[0] - r.M1_c1
+                    paint.rect("m1", x - half, bottom, x + half, ty + via_half + r.V1_c1)
+            else:
+                gl = strip.length // 2
+                glx = x - gl
+                ghx = x - gl + strip.length
+                if row.facing < 0:
+                    pad_low, pad_high = low - PAD_OFFSET - PAD, low - PAD_OFFSET
+                    paint.rect("poly", glx, pad_high - 1, ghx, high + r.Gat_c)
+                    paint.rect("poly", x - PAD // 2, pad_low, x + PAD // 2, pad_high)
+                    pcy = pad_low + (PAD - r.Cnt_a) // 2
+                    paint.rect("pc", x - r.Cnt_a // 2, pcy, x + r.Cnt_a // 2, pcy + r.Cnt_a)
+                    paint.rect("m1", x - half, ty - via_half - r.V1_c1, x + half, pcy + r.Cnt_a + r.M1_c1)
+                else:
+                    pad_low, pad_high = high + PAD_OFFSET, high + PAD_OFFSET + PAD
+                    paint.rect("poly", glx, low - r.Gat_c, ghx, pad_low + 1)
+                    paint.rect("poly", x - PAD // 2, pad_low, x + PAD // 2, pad_high)
+                    pcy = pad_low + (PAD - r.Cnt_a) // 2
+                    paint.rect("pc", x - r.Cnt_a // 2, pcy, x + r.Cnt_a // 2, pcy + r.Cnt_a)
+                    paint.rect("m1", x - half, pcy - r.M1_c1, x + half, ty + via_half + r.V1_c1)
+            paint.rect("via1", x - VIA_DRAWN // 2, ty - VIA_DRAWN // 2, x + VIA_DRAWN // 2, ty + VIA_DRAWN // 2)
+
+
+def via_stack(paint, x, y, top="m3"):
+    """Via1 and Via2 on one spot, from Metal1 up to Metal3."""
+    v = VIA_DRAWN
+    paint.rect("m1", x - v // 2 - r.V1_c1, y - v // 2 - r.V1_c1, x - v // 2 + v + r.V1_c1, y - v // 2 + v + r.V1_c1)
+    paint.rect("via1", x - v // 2, y - v // 2, x - v // 2 + v, y - v // 2 + v)
+    # Metal2 landing long enough for Mn.d
+    paint.rect("m2", x - 50, y - v // 2 - r.Mn_c1, x + 50, y - v // 2 + v + r.Mn_c1)
+    paint.rect("via2", x - v // 2, y - v // 2, x - v // 2 + v, y - v // 2 + v)
+
+
+def tap_strip(paint, kind, x1, y1, x2, y2):
+    """Contacted tap strip with its Metal1, p+ ("psd") or n+ ("nsd")."""
+    paint.rect(kind, x1, y1, x2, y2)
+    contact = "psc" if kind == "psd" else "nsc"
+    horizontal = (x2 - x1) >= (y2 - y1)
+    if horizontal:
+        n = (x2 - x1 - 2 * r.Cnt_c + r.Cnt_b) // CONTACT_PITCH
+        start = x1 + (x2 - x1 - (n * CONTACT_PITCH - r.Cnt_b)) // 2
+        cy = (y1 + y2) // 2 - r.Cnt_a // 2
+        for i in range(n):
+            paint.rect(contact, start + i * CONTACT_PITCH, cy, start + i * CONTACT_PITCH + r.Cnt_a, cy + r.Cnt_a)
+    else:
+        n = (y2 - y1 - 2 * r.Cnt_c + r.Cnt_b) // CONTACT_PITCH
+        start = y1 + (y2 - y1 - (n * CONTACT_PITCH - r.Cnt_b)) // 2
+        cx = (x1 + x2) // 2 - r.Cnt_a // 2
+        for i in range(n):
+            paint.rect(contact, cx, start + i * CONTACT_PITCH, cx + r.Cnt_a, start + i * CONTACT_PITCH + r.Cnt_a)
+    paint.rect("m1", x1, y1, x2, y2)
+
+
+RING_W = 72
+
+
+def guard_ring(paint, box, width=RING_W):
+    """Closed, contacted p+ ring strapped in Metal1 around box (x1, y1, x2, y2)."""
+    x1, y1, x2, y2 = box
+    outer = (x1 - width, y1 - width, x2 + width, y2 + width)
+    tap_strip(paint, "psd", outer[0], outer[1], outer[2], y1)
+    tap_strip(paint, "psd", outer[0], y2, outer[2], outer[3])
+    tap_strip(paint, "psd", outer[0], y1, x1, y2)
+    tap_strip(paint, "psd", x2, y1, outer[2], y2)
+    return outer
+
+
+def write_tcl(paint, cell, path):
+    """Magic Tcl that paints the cell and saves it; written whole or not at all."""
+    lines = [f"# generated by ledger_pair.layout for {cell}", f"load {cell}", "select top cell", "erase *",
+             "proc r {layer x1 y1 x2 y2} { box ${x1}um ${y1}um ${x2}um ${y2}um; paint $layer }"]
+    for layer, x1, y1, x2, y2 in paint.rects:
+        lines.append(f"r {layer} {x1 * r.GRID_UM:.3f} {y1 * r.GRID_UM:.3f} {x2 * r.GRID_UM:.3f} {y2 * r.GRID_UM:.3f}")
+    for text, layer, x1, y1, x2, y2 in paint.labels:
+        lines.append(f"box {x1 * r.GRID_UM:.3f}um {y1 * r.GRID_UM:.3f}um {x2 * r.GRID_UM:.3f}um {y2 * r.GRID_UM:.3f}um")
+        lines.append(f"label {text} c {layer}")
+    lines += [f"save {cell}", f"gds write {cell}.gds", "quit -noprompt", ""]
+    folder = os.path.dirname(os.path.abspath(path))
+    handle, temporary = tempfile.mkstemp(dir=folder, suffix=".tmp")
+    with os.fdopen(handle, "w") as out:
+        out.write("\n".join(lines))
+    os.replace(temporary, path)
