@@ -1,0 +1,54 @@
+# Build every view of the read-path cells into build/
+PYTHON ?= python3
+CELLS := lp_sa_deq
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+SOURCES := $(wildcard ledger_pair/*.py)
+
+# the sources of this folder, also in a copy that signoff makes for a fault
+export PYTHONPATH := $(CURDIR)
+
+.PHONY: all schematics netlists layouts signoff check-guard-ring check-matching test clean
+
+all: schematics netlists layouts
+
+schematics: $(CELLS:%=build/xschem/%.sch)
+netlists: $(CELLS:%=build/netlist/%.spice)
+layouts: $(CELLS:%=build/mag/%.mag) $(CELLS:%=build/gds/%.gds)
+
+build/xschem/%.sch: $(SOURCES)
+	@mkdir -p build/xschem
+	$(PYTHON) -m ledger_pair.xschem_writer $* build/xschem
+
+# xschem needs $HOME/.xschem, and undo in memory when runs start together
+build/netlist/%.spice: build/xschem/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	cd build/xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+		-o ../netlist -N $*.spice $*.sch
+	@grep -q '^.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+build/mag/%.mag: $(SOURCES)
+	@mkdir -p build/mag
+	$(PYTHON) -m ledger_pair.sa_layout $* build/mag
+	cd build/mag && rm -f $*.mag $*.gds && magic -dnull -noconsole -rcfile $(MAGICRC) $*.tcl > $*.magic.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@, see build/mag/$*.magic.log"; exit 1; }
+
+build/gds/%.gds: build/mag/%.mag
+	@mkdir -p build/gds
+	cp build/mag/$*.gds $@
+
+signoff: all
+	signoff run signoff/readpath.toml
+
+check-guard-ring: layouts netlists
+	$(PYTHON) -m ledger_pair.guard_ring --gds 'build/gds/{cell}.gds' --netlist 'build/netlist/{cell}.spice' $(CELLS)
+
+check-matching: all
+	signoff extract signoff/readpath.toml $(CELLS)
+	$(PYTHON) -m ledger_pair.cap_match build/extracted/lp_sa_deq.spice
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build
