@@ -67,7 +67,7 @@ class Strip:
 
     def __post_init__(self):
         kinds = "".join(column.kind for column in self.columns)
-        if not kinds or kinds[0] != "c" or kinds[-1] != "c" or "cc" in kinds or "gg" in kinds:
+        if len(kinds) < 3 or kinds[0] != "c" or kinds[-1] != "c" or "cc" in kinds or "gg" in kinds:
             raise LayoutError(f"strip of {self.devices()}: columns must alternate from contact to contact, got {kinds}")
         if self.width < 2 * r.Cnt_c + r.Cnt_a:
             raise LayoutError(f"strip of {self.devices()}: finger width {self.width * r.GRID_UM:.3f} um holds no contact")
@@ -79,24 +79,68 @@ class Strip:
         return sorted({column.net for column in self.columns if column.kind == "c"})
 
 
+def _finger_columns(device, fingers, first):
+    """Contact and gate columns of one device, starting on diffusion net first."""
+    terminals = [device.s, device.d] if first == device.s else [device.d, device.s]
+    columns = []
+    for finger in range(fingers):
+        columns.append(Column("c", terminals[finger % 2], device.name))
+        columns.append(Column("g", device.g, device.name))
+    columns.append(Column("c", terminals[fingers % 2], device.name))
+    return columns
+
+
 def unit_strip(device, fingers, dummy_gate=None):
     """S-D-S style strip of one device, optionally closed by a dummy at each end."""
     columns = []
     if dummy_gate:
         columns += [Column("c", device.s, device.name + "_d"), Column("g", dummy_gate, device.name + "_d")]
-    terminals = [device.s, device.d]
-    for finger in range(fingers):
-        columns.append(Column("c", terminals[finger % 2], device.name))
-        columns.append(Column("g", device.g, device.name))
-    columns.append(Column("c", terminals[fingers % 2], device.name))
+    columns += _finger_columns(device, fingers, device.s)
     if dummy_gate:
         columns += [Column("g", dummy_gate, device.name + "_d"), Column("c", device.s, device.name + "_d")]
     return Strip(device.model, r.um(round(device.finger_w, 3)), r.um(device.l), columns)
 
 
-def finger_row(device):
-    """All fingers of one device in one strip, sharing diffusion between fingers."""
-    return unit_strip(device, device.ng)
+def _chain(units):
+    """One strip of (device, fingers) units, each joined to the next on a diffusion net they share."""
+    first = units[0][0]
+    grid = (first.model, r.um(round(first.finger_w, 3)), r.um(first.l))
+    for device, _ in units[1:]:
+        if (device.model, r.um(round(device.finger_w, 3)), r.um(device.l)) != grid:
+            raise LayoutError(f"finger row {'/'.join(d.name for d, _ in units)}: {device.name} differs "
+                              f"from {first.name} in model, finger width or length")
+
+    # the first unit ends, where it can, on a net that the second shares
+    start = first.s
+    if len(units) > 1:
+        following = units[1][0]
+        for candidate in (first.s, first.d):
+            other = first.d if candidate == first.s else first.s
+            end = candidate if units[0][1] % 2 == 0 else other
+            if end in (following.s, following.d):
+                start = candidate
+                break
+
+    columns = []
+    previous = None
+    for device, fingers in units:
+        if columns:
+            shared = columns[-1].net
+            if shared not in (device.s, device.d):
+                raise LayoutError(f"finger row: {previous.name} (nets {previous.s}, {previous.d}) ends on {shared}, "
+                                  f"which {device.name} (nets {device.s}, {device.d}) does not share")
+            columns.pop()
+            start = shared
+        columns += _finger_columns(device, fingers, start)
+        previous = device
+    return Strip(*grid, columns)
+
+
+def finger_row(*devices):
+    """Devices side by side in one strip, each joined to the next on a diffusion net they share."""
+    if not devices:
+        raise LayoutError("finger row of no devices")
+    return _chain([(device, device.ng) for device in devices])
 
 
 def check_own_diffusion(strip, allowed):
@@ -120,14 +164,13 @@ def common_centroid_pair(a, b, arrangement="cross_quad"):
         raise LayoutError(f"common-centroid pair {a.name}/{b.name}: needs ng = 4 (two S-D-S units each), got {a.ng}")
     rail = "VSS" if a.model == NMOS else "VDD"
     if arrangement == "abba":
-        columns = []
-        for device in (a, b, b, a):
-            columns += unit_strip(device, 2).columns[:-1]
-        columns.append(Column("c", a.s, a.name))
-        strip = Strip(a.model, r.um(round(a.finger_w, 3)), r.um(a.l), columns)
-        check_own_diffusion(strip, {a.s, a.d})
-        check_own_diffusion(strip, {b.s, b.d})
-        return [[strip]]
+        if {a.s, a.d} != {b.s, b.d}:
+            nets = sorted({a.s, a.d, b.s, b.d})
+            raise LayoutError(
+                f"diffusion strip of {a.name}, {b.name} would be shared by nets {', '.join(nets)}; "
+                f"a matched pair must not join {', '.join(sorted({b.s, b.d} - {a.s, a.d}))} "
+                f"with {', '.join(sorted({a.s, a.d}))}")
+        return [[_chain([(a, 2), (b, 2), (b, 2), (a, 2)])]]
     if arrangement != "cross_quad":
         raise LayoutError(f"common-centroid pair {a.name}/{b.name}: unknown arrangement {arrangement!r}")
     units = {}
@@ -249,6 +292,8 @@ def tap_strip(paint, kind, x1, y1, x2, y2):
     paint.rect(kind, x1, y1, x2, y2)
     contact = "psc" if kind == "psd" else "nsc"
     horizontal = (x2 - x1) >= (y2 - y1)
+    if min(x2 - x1, y2 - y1) < 2 * r.Cnt_c + r.Cnt_a:
+        raise LayoutError(f"{kind} tap strip {x1} {y1} {x2} {y2} holds no contact")
     if horizontal:
         n = (x2 - x1 - 2 * r.Cnt_c + r.Cnt_b) // CONTACT_PITCH
         start = x1 + (x2 - x1 - (n * CONTACT_PITCH - r.Cnt_b)) // 2
@@ -290,6 +335,10 @@ def write_tcl(paint, cell, path):
     lines += [f"save {cell}", f"gds write {cell}.gds", "quit -noprompt", ""]
     folder = os.path.dirname(os.path.abspath(path))
     handle, temporary = tempfile.mkstemp(dir=folder, suffix=".tmp")
-    with os.fdopen(handle, "w") as out:
-        out.write("\n".join(lines))
-    os.replace(temporary, path)
+    try:
+        with os.fdopen(handle, "w") as out:
+            out.write("\n".join(lines))
+        os.replace(temporary, path)
+    except OSError:
+        os.unlink(temporary)
+        raise

@@ -56,11 +56,21 @@ NW_e = 48      # enclosure of NWell tie 0.24
 NW_f = 48      # space to substrate tie 0.24
 
 # pSD
+pSD_a = 62     # width 0.31
+pSD_b = 62     # space or notch 0.31
 pSD_c = 36     # enclosure of P+Activ in NWell 0.18
 pSD_d = 36     # space to N+Activ 0.18
 pSD_i = 60     # enclosure of PFET gate 0.30
 pSD_j = 60     # space to NFET gate 0.30
 
+# nSD
+# N+ Activ is Activ outside pSD, so the kit has no nSD.* rules for it; pSD.d,
+# pSD.j, NW.d and NW.e bound it. nSD:block (nSDB.*) is never drawn here.
+
 # Latch-up
 LU_a = 4000    # P+Activ in NWell to NWell tie 20.0
 LU_b = 4000    # N+Activ in PWell to substrate tie 20.0
+LU_c = 1200    # abutted NWell tie beyond Cont 6.0
+LU_c1 = 1200   # abutted substrate tie beyond Cont 6.0
+LU_d = 1200    # NWell tie Activ beyond Cont 6.0
+LU_d1 = 1200   # substrate tie Activ beyond Cont 6.0

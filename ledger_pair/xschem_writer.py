@@ -22,6 +22,9 @@ NETLIST_COMMAND = [
     "{cell}.sch",
 ]
 
+# the kit's symbols always print m=@m; repeated devices are repeated instances here
+INSTANCE_FORMAT = 'format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng"'
+
 DEVICE_SYMBOLS = {NMOS: "sg13g2_pr/sg13_lv_nmos.sym", PMOS: "sg13g2_pr/sg13_lv_pmos.sym"}
 PORT_SYMBOLS = {"input": "ipin.sym", "output": "opin.sym", "inout": "iopin.sym", "supply": "iopin.sym"}
 PIN_DIRECTIONS = {"input": "in", "output": "out", "inout": "inout", "supply": "inout"}
@@ -126,7 +129,7 @@ def _device_lines(device, x, y):
     """Instance, pin wires and net labels of one device."""
     pins = MOS_PINS[device.model]
     props = (f"name={device.name} w={_number(device.w)}u l={_number(device.l)}u "
-             f"ng={device.ng} m=1 model={device.model} spiceprefix=X")
+             f"ng={device.ng} model={device.model} spiceprefix=X {INSTANCE_FORMAT}")
     wires = []
     labels = []
 
