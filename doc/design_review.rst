@@ -1,0 +1,130 @@
+Design review table
+===================
+
+The plan of the read path was reviewed three times by hand calculation before anything was built. Each finding below names the test or run that covers it in this project and its state today. A finding that concerns a part not built yet stays open with the step of the plan that builds it, and its open item is a row of signoff/pending.
+
+State is one of: covered (the test or run exists and passes), failing (the run exists and shows the finding still holds, with a pending row), or open (the part is not built yet).
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 44 10
+
+   * - #
+     - finding
+     - test or run
+     - state
+   * - 1
+     - The split-source latch pair cannot share diffusion, and matched nets need equal capacitance.
+     - The common-centroid primitive refuses a strip shared by two nets (tests/test_layout.py). Own rows cap_match_so and cap_match_sm of signoff/readpath.toml compare the extracted wiring, junction area and junction perimeter of SO with SOB and SM with SMB within 1%. In the first floorplan SO and SOB agree, but the NMOS junction area of SM is about 46% above that of SMB, so cap_match_sm is pending. The mirrored strip floorplan (step 3) adds the coupling comparison and offset_systematic.
+     - failing
+   * - 2
+     - The area row is likely out of reach.
+     - spec:area on every run. The first attempt came out at 681.0 um2 against 30 um2, recorded in its pending row. The strip floorplan of step 3 is the second attempt.
+     - failing
+   * - 3
+     - The energy row had no budget.
+     - The energy budget of the sizing module against the sense bench at tt (step 4).
+     - open
+   * - 4
+     - PD gating sat in the delay path.
+     - SAE drives the pass PMOS, footers and DEQ PMOS directly (tests/test_cells.py). The delay row at ss, 1.08 V, -55 C and 125 C comes with the sense bench (step 4).
+     - open
+   * - 5
+     - The offset budget counted one mismatch term.
+     - The sizing module's offset sum against one 40-sample run at tt (step 4). The offset bench comes in step 2.
+     - open
+   * - 6
+     - CI time had no margin on 2 cores.
+     - doc/runtime.md holds the time of a whole sign-off run and of CI on two cores. The table of bench times starts with the offset bench (step 2).
+     - open
+   * - 7
+     - offset_total was one-sided and could miss the latch fault.
+     - offset_total is two-sided and offset_systematic is a locked row. The latch_nmos_longer fault comes with the offset bench (step 2).
+     - open
+   * - 8
+     - The wake bench would have measured the wake-up glitch.
+     - The wake bench with both polarities, outputs measured after SAE and a bench case that always resolves one way (step 4).
+     - open
+   * - 9
+     - The bitcell tile fails DRC alone.
+     - lp_bitcell is never a signed-off cell. DRC and LVS of lp_column64 and lp_array16x2 (step 5).
+     - open
+   * - 10
+     - The first landings could not list open rows.
+     - The pending list is locked with a row per part. ``signoff run`` compares the lock on every CI run, and the project narrows the rows.
+     - covered
+   * - 11
+     - The guard-ring check passed a layout with no gates.
+     - tests/test_guard_ring.py builds an empty layout, one on the wrong layer and a ring with a gap, and each fails. The guard_ring_removed fault must fail ``make check-guard-ring``.
+     - covered
+   * - 12
+     - The replica fault could crash instead of failing.
+     - The replica_nmos_dropped fault, patched below the series stack's range check (step 6).
+     - open
+
+Second review: the replica timer and the split row
+--------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 44 10
+
+   * - #
+     - finding
+     - test or run
+     - state
+   * - 13
+     - The latch holds less split than the bitlines.
+     - The split bench prints V(SO) - V(SOB) at SAE, with a floor of 72 mV (step 6). Pending row review:latch_split.
+     - open
+   * - 14
+     - The lowest split had no allowance for mismatch.
+     - A 40-sample split run at the two bounding conditions (step 6). Pending row review:split_mismatch.
+     - open
+   * - 15
+     - The timer was signed off without the row driver and wordline load.
+     - lp_wl_driver and a 32-cell wordline load in the split bench (step 6). Pending row review:wordline_load.
+     - open
+   * - 16
+     - The split row loaded SAE with one amplifier.
+     - The split bench at 8 and 16 amplifiers (step 6). Pending row review:sae_load.
+     - open
+   * - 17
+     - The read bitline was shorter than 64 rows.
+     - The read row on an uncut 64-row bitline pair, the replica segment from a second column (step 6). Pending row review:uncut_bitline.
+     - open
+
+Third review: the strip floorplan, the timer's word load and the floors
+-----------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 44 10
+
+   * - #
+     - finding
+     - test or run
+     - state
+   * - 18
+     - The word-sized SAE driver alone passes the split ceiling.
+     - A decoder-matched delay ahead of the addressed wordline, split bench at both word widths (step 6). Pending row review:decoder_delay.
+     - open
+   * - 19
+     - The wiring budget did not fit the energy row.
+     - The wiring of SO and SM from the extracted netlist of the strip floorplan (step 3), and the sense bench's energy on it (step 4).
+     - open
+   * - 20
+     - The latch split lags more because mp4a hangs SM on SO.
+     - The sizing budget R(mp1)(C(SO) + C(SM)) at most 25 ps at ss, 1.08 V, 125 C (step 4), compared once with the latch split of the split bench (step 6).
+     - open
+   * - 21
+     - The replica fault would no longer fail the split row.
+     - The lowest split placed between 110 and 130 mV, and the replica_nmos_dropped fault (step 6). Pending row review:fault_window.
+     - open
+   * - 22
+     - An exact mirror image cannot be drawn.
+     - The mirrored strip floorplan with one balanced twist per pair, the symmetry test and offset_systematic (step 3).
+     - open

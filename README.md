@@ -1,0 +1,41 @@
+# ledger-pair
+
+Read-path cells of a small SRAM on IHP SG13G2, built from our own Python layout primitives with sg13_lv_nmos and sg13_lv_pmos at 1.2 V. The central cell is lp_sa_deq, a double-equalised (DEQ) latch sense amplifier after the SRAM macro paper "An Ultra-High Speed 1.7ns Access 1Mb CMOS SRAM macro" (section "A New Sense Amplifier"). The conventional latch, a replica sense-enable timer, a 6T bitcell tile and a 64-row replica column follow in later steps.
+
+The package `ledger_pair` writes every view from one sizing record. The xschem writer draws the schematic and symbol, and the layout writer emits Magic Tcl, which Magic turns into .mag and GDS. Neither writer reads the other's output.
+
+## Use
+
+Set up once, then build every view and sign off:
+
+    python3 -m pip install -e ".[test]"
+    make signoff
+
+Run the tests:
+
+    make test
+
+`make` alone builds the views into build/ (xschem/, netlist/, mag/, gds/). `.ci/run` does all three steps on a fresh clone and prints the open items.
+
+## Tools
+
+The machine must provide the IHP SG13G2 kit under `$PDK_ROOT`, Magic, xschem, ngspice, KLayout with its Python module, and `signoff`, the sign-off command of this workplace. `signoff run signoff/readpath.toml` runs DRC, LVS, extraction, the specification's rows, the goals and the planted faults. Its last line is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending with its reason.
+
+## Sign-off configuration
+
+| file | contents |
+|---|---|
+| signoff/readpath.toml | cells, layouts, schematics, own rows and the planted faults |
+| signoff/readpath.limits.toml | the specification: corners and rows (locked copy) |
+| signoff/pending | open items, each with its reason (narrowed from the locked list) |
+
+The faults are patches in tests/faults/ that signoff applies to a copy of the project. deq_device_deleted removes mp4a from the layout and must fail LVS. guard_ring_removed leaves out the p+ ring and must fail `make check-guard-ring`, our own KLayout check that every gate sits inside a closed, contacted and strapped p+ ring.
+
+## Documents
+
+| document | contents |
+|---|---|
+| doc/lp_sa_deq.md | the amplifier, its ports, floorplan and sign-off results |
+| doc/sizing.md | the starting sizes and the hand calculation behind each |
+| doc/design_review.rst | each finding of the design review, and the test or run that covers it |
+| doc/runtime.md | time of the sign-off run and of CI on two cores |
