@@ -49,6 +49,10 @@ Results of `make signoff` on this tree (signoff 1.6c, run on 2026-12-22):
 
 The floorplan is far too large and its routing channels load SO with about 52 fF of wiring. It is recorded as the first of the three area attempts, and the mirrored strip floorplan of the next step replaces it.
 
+## Checks of the match figures
+
+The match rows read the extracted netlist with our own parser (ledger_pair/cap_match.py), so two of its readings were compared with figures from elsewhere on the same build. The NMOS junction of SO is two drain columns of mn1, one in each S-D-S unit, each 0.5 um wide and 0.70 um long between gates (0.96 um of gate pitch less 0.26 um of length). That is 0.70 um2 by hand, and the check reads 0.70 um2. Half the sum of the wiring that the parser gives each net (every capacitor counts on two nets) is 146.0 fF, equal to the figure lp_sa_deq.wiring_fF that signoff prints for the same netlist.
+
 ## Junction area on shorted dummies
 
 The SM and SMB mismatch above does not come from the drawn diffusion. The NMOS diffusion of SM drawn in the layout is about 3.2 um2 (eight latch columns of the cross-quad and two footer columns), the same as that of SMB. The extracted netlist instead gives one end dummy of SM a source area of 7.46 um2 and 75.6 um of perimeter, and one of SMB 4.37 um2 and 46.2 um. Those are the Metal1 area and perimeter of each net, which the node records of Magic's .ext file list under the Metal1 resistance class with the same figures. The kit's extraction style has no resistance class for ndiff and pdiff. A small Magic probe (two NMOS, one with its source and drain on the same net, joined by a Metal1 wire of 2 um and then 20 um) showed the same. The device whose terminals share a net took the Metal1 area of the net into its `as` and `ps`, growing from 2.46 to 6.06 um2, while the devices with distinct terminals kept their drawn areas. The simulated netlist therefore carries a junction on SM and SMB that follows their Metal1, and the longer Metal1 of SM becomes extra junction capacitance.
