@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The plan of the read path was reviewed three times by hand calculation before anything was built. Each finding below names the test or run that covers it in this project and its state today. A finding that concerns a part not built yet stays open with the step of the plan that builds it, and its open item is a row of signoff/pending.
+The plan of the read path was read three times against the specification before anything was built, with hand calculations and no simulation. Each finding below names the test or run that covers it in this project and its state today. A finding that concerns a part not built yet stays open with the step of the plan that builds it, and its open item is a row of signoff/pending.
 
 State is one of: covered (the test or run exists and passes), failing (the run exists and shows the finding still holds, with a pending row), or open (the part is not built yet).
 

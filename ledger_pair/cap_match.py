@@ -6,7 +6,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from ledger_pair.guard_ring import PARAMETER, logical_lines
+from .spice import logical_lines, mos_instance
 
 PAIRS = [("SO", "SOB"), ("SM", "SMB")]
 LIMIT_PERCENT = 1.0
@@ -59,23 +59,7 @@ def net_totals(nets, name):
 
 
 def add_device(tokens, nets, where):
-    positional = 0
-    while positional < len(tokens) and "=" not in tokens[positional]:
-        positional += 1
-    if positional != 6:
-        raise CapMatchError(f"{where}: {tokens[0]} has {positional - 1} fields before its parameters, "
-                            f"expected four nets (d g s b) and a model")
-    model = tokens[5].lower()
-    if model not in JUNCTION_KINDS:
-        raise CapMatchError(f"{where}: {tokens[0]} has model {tokens[5]!r}, "
-                            f"expected one of {', '.join(JUNCTION_KINDS)}")
-
-    parameters = {}
-    for token in tokens[6:]:
-        match = PARAMETER.fullmatch(token)
-        if not match:
-            raise CapMatchError(f"{where}: {tokens[0]} has an unreadable parameter {token!r}")
-        parameters[match.group(1).lower()] = match.group(2)
+    (drain, gate, source, bulk), model, parameters = mos_instance(tokens, where, JUNCTION_KINDS, CapMatchError)
     for name in ("ad", "pd", "as", "ps"):
         if name not in parameters:
             raise CapMatchError(f"{where}: {tokens[0]} has no {name}=")
@@ -89,7 +73,6 @@ def add_device(tokens, nets, where):
 
     # terminals
     kind = JUNCTION_KINDS[model]
-    drain, gate, source, bulk = tokens[1:5]
     net_totals(nets, gate)
     net_totals(nets, bulk)
     for net, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):

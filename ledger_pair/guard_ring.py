@@ -6,6 +6,8 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .spice import logical_lines, mos_instance
+
 try:
     import klayout.db as db
 except ImportError:
@@ -27,7 +29,6 @@ MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 SPICE_NUMBER = re.compile(r"[+]?(\d+\.?\d*|\.\d+)(e[+-]?\d+)?[a-z]*", re.IGNORECASE)
 COUNT = re.compile(r"[1-9]\d*")
-PARAMETER = re.compile(r"([A-Za-z_]\w*)=(\S+)")
 
 
 class GuardRingError(Exception):
@@ -49,18 +50,6 @@ class Report:
 
 # schematic side
 
-def logical_lines(text):
-    """SPICE lines with continuations joined, each with its first line number."""
-    joined = []
-    for number, line in enumerate(text.splitlines(), start=1):
-        stripped = line.strip()
-        if stripped.startswith("+") and joined:
-            joined[-1][1] += " " + stripped[1:]
-        else:
-            joined.append([number, stripped])
-    return joined
-
-
 def looks_like_mos(tokens):
     if tokens[0][:1] in ("m", "M"):
         return True
@@ -70,22 +59,7 @@ def looks_like_mos(tokens):
 def mos_gates(tokens, netlist, number):
     """Gate count (ng times m) of one MOS instance line."""
     where = f"{netlist} line {number}"
-    positional = 0
-    while positional < len(tokens) and "=" not in tokens[positional]:
-        positional += 1
-    if positional != 6:
-        raise GuardRingError(f"{where}: {tokens[0]} has {positional - 1} fields before its parameters, "
-                             f"expected four nets (d g s b) and a model")
-    model = tokens[5].lower()
-    if model not in MOS_MODELS:
-        raise GuardRingError(f"{where}: {tokens[0]} has model {tokens[5]!r}, expected one of {', '.join(MOS_MODELS)}")
-
-    parameters = {}
-    for token in tokens[6:]:
-        match = PARAMETER.fullmatch(token)
-        if not match:
-            raise GuardRingError(f"{where}: {tokens[0]} has an unreadable parameter {token!r}")
-        parameters[match.group(1).lower()] = match.group(2)
+    _, _, parameters = mos_instance(tokens, where, MOS_MODELS, GuardRingError)
 
     for name in ("w", "l", "ng"):
         if name not in parameters:

@@ -51,7 +51,7 @@ The floorplan is far too large and its routing channels load SO with about 52 fF
 
 ## Checks of the match figures
 
-The match rows read the extracted netlist with our own parser (ledger_pair/cap_match.py), so two of its readings were compared with figures from elsewhere on the same build. The NMOS junction of SO is two drain columns of mn1, one in each S-D-S unit, each 0.5 um wide and 0.70 um long between gates (0.96 um of gate pitch less 0.26 um of length). That is 0.70 um2 by hand, and the check reads 0.70 um2. Half the sum of the wiring that the parser gives each net (every capacitor counts on two nets) is 146.0 fF, equal to the figure lp_sa_deq.wiring_fF that signoff prints for the same netlist.
+The match rows read the extracted netlist with our own parser (ledger_pair/cap_match.py), so two of its readings were compared with figures from elsewhere on the same build. The NMOS junction of SO is two drain columns of mn1, one in each S-D-S unit, each 0.5 um wide and 0.70 um long between gates (0.96 um of gate pitch less 0.26 um of length). That is 0.70 um2 from the drawn geometry, and the check reads 0.70 um2. Half the sum of the wiring that the parser gives each net (every capacitor counts on two nets) is 146.0 fF, equal to the figure lp_sa_deq.wiring_fF that signoff prints for the same netlist.
 
 ## Junction area on shorted dummies
 
