@@ -1,17 +1,17 @@
 """Capacitance match of the paired nets of an extracted sense amplifier."""
 
 import argparse
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from .spice import logical_lines, mos_instance
+from .circuit import NMOS, PMOS
+from .spice import logical_lines, mos_instance, value_of
 
 PAIRS = [("SO", "SOB"), ("SM", "SMB")]
 LIMIT_PERCENT = 1.0
 
-JUNCTION_KINDS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
+JUNCTION_KINDS = {NMOS: "nmos", PMOS: "pmos"}
 
 QUANTITIES = [
     ("wiring", "wiring capacitance", "fF"),
@@ -20,12 +20,6 @@ QUANTITIES = [
     ("pmos_area", "pmos junction area", "um2"),
     ("pmos_perimeter", "pmos junction perimeter", "um"),
 ]
-
-# Only these scale letters are read. Anything else, "meg" included, is refused
-# rather than taken as milli.
-SCALES = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-SCALED_NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)([fpnum]?)", re.IGNORECASE)
-
 
 class CapMatchError(Exception):
     """An input that the check cannot read."""
@@ -42,14 +36,6 @@ class Row:
     second_value: float
     percent: float
     ok: bool
-
-
-def value_of(text):
-    """A SPICE number with an optional scale letter, or None when it is not one."""
-    match = SCALED_NUMBER.fullmatch(text)
-    if not match:
-        return None
-    return float(match.group(1)) * SCALES[match.group(2).lower()]
 
 
 # netlist

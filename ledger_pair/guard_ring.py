@@ -6,7 +6,8 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .spice import logical_lines, mos_instance
+from .circuit import MODELS as MOS_MODELS
+from .spice import logical_lines, mos_instance, value_of
 
 try:
     import klayout.db as db
@@ -25,9 +26,6 @@ METAL1 = (8, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
 
-MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
-
-SPICE_NUMBER = re.compile(r"[+]?(\d+\.?\d*|\.\d+)(e[+-]?\d+)?[a-z]*", re.IGNORECASE)
 COUNT = re.compile(r"[1-9]\d*")
 
 
@@ -65,7 +63,7 @@ def mos_gates(tokens, netlist, number):
         if name not in parameters:
             raise GuardRingError(f"{where}: {tokens[0]} has no {name}=")
     for name in ("w", "l"):
-        if not SPICE_NUMBER.fullmatch(parameters[name]):
+        if value_of(parameters[name]) is None:
             raise GuardRingError(f"{where}: {tokens[0]} has {name}={parameters[name]}, not a number")
     for name in ("ng", "m"):
         if name in parameters and not COUNT.fullmatch(parameters[name]):

@@ -4,6 +4,19 @@ import re
 
 PARAMETER = re.compile(r"([A-Za-z_]\w*)=(\S+)")
 
+# Only these scale letters are read. Anything else, "meg" included, is refused
+# rather than taken as milli.
+SCALES = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+SCALED_NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)([fpnum]?)", re.IGNORECASE)
+
+
+def value_of(text):
+    """A SPICE number with an optional scale letter, or None when it is not one."""
+    match = SCALED_NUMBER.fullmatch(text)
+    if not match:
+        return None
+    return float(match.group(1)) * SCALES[match.group(2).lower()]
+
 
 def logical_lines(text):
     """SPICE lines with continuations joined, each with its first line number."""
