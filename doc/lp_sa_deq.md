@@ -55,6 +55,6 @@ The match rows read the extracted netlist with our own parser (ledger_pair/cap_m
 
 ## Junction area on shorted dummies
 
-The SM and SMB mismatch above does not come from the drawn diffusion. The NMOS diffusion of SM drawn in the layout is about 3.2 um2 (eight latch columns of the cross-quad and two footer columns), the same as that of SMB. The extracted netlist instead gives one end dummy of SM a source area of 7.46 um2 and 75.6 um of perimeter, and one of SMB 4.37 um2 and 46.2 um. Those are the Metal1 area and perimeter of each net, which the node records of Magic's .ext file list under the Metal1 resistance class with the same figures. The kit's extraction style has no resistance class for ndiff and pdiff. A small Magic probe (two NMOS, one with its source and drain on the same net, joined by a Metal1 wire of 2 um and then 20 um) showed the same. The device whose terminals share a net took the Metal1 area of the net into its `as` and `ps`, growing from 2.46 to 6.06 um2, while the devices with distinct terminals kept their drawn areas. The simulated netlist therefore carries a junction on SM and SMB that follows their Metal1, and the longer Metal1 of SM becomes extra junction capacitance.
+The SM and SMB mismatch above does not come from the drawn diffusion. The NMOS diffusion of SM drawn in the layout is about 3.2 um2 (eight latch columns of the cross-quad and two footer columns), the same as that of SMB. The extracted netlist of that run instead gives one end dummy of SM a source area of 7.46 um2 and 75.6 um of perimeter, and one of SMB 4.37 um2 and 46.2 um. Those are the Metal1 area and perimeter of each net, which the node records of Magic's .ext file list under the Metal1 resistance class with the same figures. The kit's extraction style has no resistance class for ndiff and pdiff. A small Magic probe showed the same (`make -C doc/runs/shorted_dummy`, two NMOS on net D, one with its source and drain both on D, and 2 um and then 20 um of Metal1 added to D). The device whose terminals share a net took the Metal1 area of the net into its `as` and `ps`, growing from 2.46 to 6.06 um2, while the devices with distinct terminals kept their drawn areas. The simulated netlist therefore carries a junction on SM and SMB that follows their Metal1, and the longer Metal1 of SM becomes extra junction capacitance.
 
 We keep shorted dummies off signal nets in later layouts. A dummy whose terminals sit on a rail takes the artefact onto VSS or VDD, where it is harmless.
