@@ -1,6 +1,6 @@
 # Build every view of the read-path cells into build/
 PYTHON ?= python3
-CELLS := lp_sa_deq
+CELLS := lp_sa_deq lp_sa_conv
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 SOURCES := $(wildcard ledger_pair/*.py)

@@ -16,6 +16,9 @@ SA_PORTS = [
 
 SA_PORTS_ORDER = [port.name for port in SA_PORTS]
 
+# inner nets that carry a label in the layout
+PROBED_NETS = ["SO", "SOB", "SM", "SMB"]
+
 # matched pairs drawn as cross-quads: (device A, device B, sizing key)
 QUAD_PAIRS = [("mp0", "mp2", "latch_p"), ("mn1", "mn3", "latch_n"), ("mn4", "mn5", "footer")]
 
@@ -63,7 +66,10 @@ def sense_amp(name="lp_sa_deq", deq=True):
     return Cell(name, list(SA_PORTS), devices)
 
 
-CELLS = {"lp_sa_deq": lambda: sense_amp("lp_sa_deq", deq=True)}
+CELLS = {
+    "lp_sa_deq": lambda: sense_amp("lp_sa_deq", deq=True),
+    "lp_sa_conv": lambda: sense_amp("lp_sa_conv", deq=False),
+}
 
 
 def get(name):

@@ -14,7 +14,7 @@ try:
 except ImportError:
     import pya as db
 
-RING_CELLS = ["lp_sa_deq"]
+RING_CELLS = ["lp_sa_deq", "lp_sa_conv"]
 
 # longest stretch of ring centreline allowed between two contacts
 MAX_CONTACT_RUN_UM = 1.0

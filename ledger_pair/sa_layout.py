@@ -130,8 +130,9 @@ def build(cell):
         paint.rect("m3", jx - JUMPER_W // 2, min(ys) - r.Vn_a // 2 - r.Mn_c1, jx + JUMPER_W // 2,
                    max(ys) + r.Vn_a // 2 + r.Mn_c1)
 
-    # port labels on the jumper, or on the only track
-    for port in cells.SA_PORTS_ORDER:
+    # port labels on the jumper, or on the only track; the latch nodes are
+    # labelled too, so that a bench can probe them in a patched layout
+    for port in cells.SA_PORTS_ORDER + cells.PROBED_NETS:
         if port in jumper_x:
             jx = jumper_x[port]
             ys = [halves[key][port] for key in places[port] if key in halves]

@@ -186,7 +186,7 @@ def run_cli(*arguments):
 
 def test_cli_passes_with_cell_templates(tmp_path):
     build("good", tmp_path)
-    result = run_cli("--gds", f"{tmp_path}/{{cell}}.gds", "--netlist", f"{tmp_path}/{{cell}}.spice")
+    result = run_cli("--gds", f"{tmp_path}/{{cell}}.gds", "--netlist", f"{tmp_path}/{{cell}}.spice", CELL)
     assert result.returncode == 0, result.stdout + result.stderr
     assert result.stdout.splitlines()[-1] == f"guard ring: PASS (3 gates inside the ring of {CELL})"
 
@@ -206,3 +206,10 @@ def test_cli_fails_on_unreadable_cell_in_list(tmp_path):
     assert result.returncode == 1
     assert f"nocell: error: layout {tmp_path}/nocell.gds does not exist" in result.stdout
     assert result.stdout.splitlines()[-1] == "guard ring: FAIL"
+
+
+def test_cli_checks_both_amplifiers_by_default(tmp_path):
+    build("good", tmp_path)
+    result = run_cli("--gds", f"{tmp_path}/{{cell}}.gds", "--netlist", f"{tmp_path}/{{cell}}.spice")
+    assert result.returncode == 1
+    assert f"lp_sa_conv: error: layout {tmp_path}/lp_sa_conv.gds does not exist" in result.stdout

@@ -297,9 +297,9 @@ def test_main_refuses_missing_folder(tmp_path, capsys):
     assert os.listdir(tmp_path) == []
 
 
-def test_build_labels_each_port_once():
+def test_build_labels_each_port_and_latch_node_once():
     paint = sa_layout.build(CELL)
-    assert Counter(label[0] for label in paint.labels) == Counter(PORTS)
+    assert Counter(label[0] for label in paint.labels) == Counter(PORTS + ["SO", "SOB", "SM", "SMB"])
 
 
 def test_strip_of_one_contact_is_refused():
