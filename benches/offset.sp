@@ -1,6 +1,5 @@
 * Input offset of lp_sa_deq and lp_sa_conv: trip-point search on one mismatch sample
 
-.param cload=10f
 .param tfire=100p tedge=20p
 
 * supplies, SAE and power-down
@@ -71,7 +70,7 @@ while run <= 8
   alter vdrop_bl_conv dc = $&drop_bl
   alter vdrop_blb_conv dc = $&drop_blb
 
-  tran 20p $&tstop
+  tran 50p $&tstop
   let read_deq = 0
   let read_conv = 0
   meas tran so_deq find v(xdeq.so) at=$&tread
@@ -80,7 +79,7 @@ while run <= 8
   meas tran sob_conv find v(xconv.sob) at=$&tread
   let read_deq = so_deq - sob_deq
   let read_conv = so_conv - sob_conv
-  echo offset: run $&run lp_sa_deq $&vin_deq V reads $&read_deq V, lp_sa_conv $&vin_conv V reads $&read_conv V
+  echo offset: run $&run lp_sa_deq $&vin_deq V reads $&read_deq V and lp_sa_conv $&vin_conv V reads $&read_conv V
 
   * a read of exactly zero is a measurement that failed
   if read_deq = 0

@@ -1,0 +1,175 @@
+"""Tests of the trip-point search in the offset bench, run on stand-in cells."""
+
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import pytest
+
+DECK = Path(__file__).parents[1] / "benches" / "offset.sp"
+CASES = Path(__file__).resolve().parent / "cases" / "offset"
+DEQ = CASES / "lp_sa_deq.sp"
+CONV = CASES / "lp_sa_conv.sp"
+DEQ_NO_SO = CASES / "lp_sa_deq_no_so.sp"
+CONV_NO_SO = CASES / "lp_sa_conv_no_so.sp"
+DEQ_LOAD = CASES / "lp_sa_deq_load.sp"
+
+# the last bracket is 1.5625 mV wide, and the stand-ins switch over 0.1 mV
+TOLERANCE_MV = 1.6
+RUNS = 8
+CELLS = ("lp_sa_deq", "lp_sa_conv")
+
+
+@dataclass
+class Result:
+    code: int
+    log: str
+
+    def runs(self):
+        return [int(number) for number in re.findall(r"^offset: run (\d+) ", self.log, re.M)]
+
+    def figures(self, name):
+        return [float(value) for value in re.findall(rf"^{name} = (\S+)\s*$", self.log, re.M)]
+
+
+def deck_body():
+    """The deck after its title line, less any own copy of the two cells."""
+    kept = []
+    in_copy = False
+    for line in DECK.read_text().splitlines()[1:]:
+        words = line.lower().split()
+        if words[:1] == [".subckt"] and len(words) > 1 and words[1] in CELLS:
+            in_copy = True
+        if not in_copy:
+            kept.append(line)
+        elif words[:1] == [".ends"]:
+            in_copy = False
+    return "\n".join(kept) + "\n"
+
+
+def run_bench(run_dir, cells, parameters, cload="10f"):
+    """Assemble a run the way signoff does, header then cells then deck, and run it."""
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        pytest.fail("ngspice is not on PATH, so the offset bench cannot run")
+
+    run_dir.mkdir(parents=True, exist_ok=True)
+    (run_dir / ".spiceinit").write_text("set num_threads=1\n")
+    lines = ["* offset bench on stand-in cells", ".param vdd=1.2", f".param cload={cload}"]
+    lines += [f".param {name}={value}" for name, value in parameters.items()]
+    text = "\n".join(lines) + "\n"
+    for cell in cells:
+        text += cell.read_text() if isinstance(cell, Path) else cell
+    text += deck_body()
+    (run_dir / "offset.sp").write_text(text)
+
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    completed = subprocess.run(
+        [ngspice, "-b", "offset.sp"], cwd=run_dir, env=environment,
+        stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+    )
+    (run_dir / "offset.log").write_text(completed.stdout)
+    return Result(completed.returncode, completed.stdout)
+
+
+def trips(deq_mv, conv_mv):
+    return {"trip_deq": f"{deq_mv}m", "trip_conv": f"{conv_mv}m"}
+
+
+def assert_no_figure(result):
+    assert result.code != 0, result.log
+    assert result.figures("offset_mv") == []
+    assert result.figures("conv_offset_mv") == []
+    assert len(result.runs()) <= RUNS
+
+
+# trip points inside the range
+
+@pytest.mark.parametrize("deq_mv, conv_mv", [
+    (37, -23),
+    (-23, 37),
+    (12.3, 61.7),
+    (61.7, 12.3),
+    (99, -99),
+    (-99, 99),
+])
+def test_trip_point_found(tmp_path, deq_mv, conv_mv):
+    result = run_bench(tmp_path, [DEQ, CONV], trips(deq_mv, conv_mv))
+    assert result.code == 0, result.log
+    assert result.runs() == list(range(1, RUNS + 1))
+    [offset] = result.figures("offset_mv")
+    [conv_offset] = result.figures("conv_offset_mv")
+    assert abs(offset - deq_mv) <= TOLERANCE_MV
+    assert abs(conv_offset - conv_mv) <= TOLERANCE_MV
+
+
+# trip points past the range
+
+@pytest.mark.parametrize("deq_mv, conv_mv, outside", [
+    (100.5, 100.5, "lp_sa_deq"),
+    (-100.5, -100.5, "lp_sa_deq"),
+    (100.5, -100.5, "lp_sa_deq"),
+    (100.5, 37, "lp_sa_deq"),
+    (-100.5, 37, "lp_sa_deq"),
+    (37, 100.5, "lp_sa_conv"),
+    (-23, -100.5, "lp_sa_conv"),
+])
+def test_trip_point_out_of_range_fails(tmp_path, deq_mv, conv_mv, outside):
+    result = run_bench(tmp_path, [DEQ, CONV], trips(deq_mv, conv_mv))
+    assert_no_figure(result)
+    assert result.runs() == [1, 2]
+    assert f"offset: {outside} reads the same" in result.log
+
+
+# reads that cannot be taken
+
+@pytest.mark.parametrize("cells, unread", [
+    ([DEQ_NO_SO, CONV], "lp_sa_deq"),
+    ([DEQ, CONV_NO_SO], "lp_sa_conv"),
+])
+def test_missing_inner_node_fails(tmp_path, cells, unread):
+    result = run_bench(tmp_path, cells, trips(37, -23))
+    assert_no_figure(result)
+    assert f"offset: no read of {unread} in run 1" in result.log
+
+
+@pytest.mark.parametrize("cells, missing", [
+    ([DEQ], "lp_sa_conv"),
+    ([CONV], "lp_sa_deq"),
+])
+def test_missing_subcircuit_fails(tmp_path, cells, missing):
+    result = run_bench(tmp_path, cells, trips(37, -23))
+    assert_no_figure(result)
+    assert re.search(rf"unknown subckt: .* {missing}\s*$", result.log, re.M)
+
+
+def test_cell_without_ends_fails(tmp_path):
+    text = DEQ.read_text()
+    assert ".ends lp_sa_deq\n" in text
+    result = run_bench(tmp_path, [text.replace(".ends lp_sa_deq\n", ""), CONV], trips(37, -23))
+    assert_no_figure(result)
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(pytest.fail.Exception, match="ngspice is not on PATH"):
+        run_bench(tmp_path / "run", [DEQ, CONV], trips(37, -23))
+
+
+# load from the header
+
+def test_default_load_reaches_outputs(tmp_path):
+    result = run_bench(tmp_path, [DEQ_LOAD, CONV], {"trip_conv": "-23m"}, cload="10f")
+    assert result.code == 0, result.log
+    [offset] = result.figures("offset_mv")
+    assert abs(offset - 74.5) <= TOLERANCE_MV
+
+
+def test_header_load_reaches_outputs(tmp_path):
+    result = run_bench(tmp_path, [DEQ_LOAD, CONV], {"trip_conv": "-23m"}, cload="20f")
+    assert result.code == 0, result.log
+    [offset] = result.figures("offset_mv")
+    assert abs(offset - 37.25) <= TOLERANCE_MV
