@@ -26,15 +26,24 @@ Cqb_conv qb_conv 0 {cload}
 * Bisection of vin = V(BL) - V(BLB), in volts. Each transient moves both
 * searches. Run 1 reads 0 V and run 2 the end of the range on the side
 * that run 1 points to, which must read the other way. Runs 3 to 8 halve
-* the 100 mV bracket to 1.5625 mV, and the figure is its middle.
-* A read is the sign of V(SO) - V(SOB) at tread. Near the trip point the
-* latch may not have resolved by then, but once it regenerates that sign
-* no longer changes. The outputs are not read there, because the
-* mismatch of the small output inverters could decide them.
+* the 100 mV bracket to 1.5625 mV.
+* A read is V(SO) - V(SOB), and its sign at the last read time decides.
+* Near the trip point the latch may not have resolved by then, but once
+* it regenerates that sign no longer changes. The outputs are not read,
+* because the mismatch of the small output inverters could decide them.
+* The figure is the straight-line zero between the ends of the last
+* bracket, at the latest read time at which both ends still read less
+* than linear_read with opposite signs and a gain of at least min_gain,
+* which holds only while the latch regenerates linearly. Otherwise it is
+* the middle of the bracket.
 
-* read and stop times in seconds
-let tread = 1.6e-9
+* read times after the start, the last decides; stop time
+compose read_times values 0.2e-9 0.25e-9 0.3e-9 0.4e-9 0.6e-9 0.9e-9 1.6e-9
+let reads = length(read_times)
+let last = reads - 1
 let tstop = 1.7e-9
+let linear_read = 0.3
+let min_gain = 10
 
 * bookkeeping lives in the const plot, so that destroy keeps it
 let lo_deq = -0.1
@@ -43,12 +52,20 @@ let lo_conv = -0.1
 let hi_conv = 0.1
 let vin_deq = 0
 let vin_conv = 0
-let read_deq = 0
-let read_conv = 0
+let read_deq = vector(reads) * 0
+let read_conv = vector(reads) * 0
+let read_lo_deq = vector(reads) * 0
+let read_hi_deq = vector(reads) * 0
+let read_lo_conv = vector(reads) * 0
+let read_hi_conv = vector(reads) * 0
 let first_deq = 0
 let first_conv = 0
 let drop_bl = 0
 let drop_blb = 0
+let at = 0
+let last_deq = 0
+let last_conv = 0
+let k = 0
 let run = 1
 while run <= 8
   if vin_deq < 0
@@ -71,62 +88,73 @@ while run <= 8
   alter vdrop_blb_conv dc = $&drop_blb
 
   tran 50p $&tstop
-  let read_deq = 0
-  let read_conv = 0
-  meas tran so_deq find v(xdeq.so) at=$&tread
-  meas tran sob_deq find v(xdeq.sob) at=$&tread
-  meas tran so_conv find v(xconv.so) at=$&tread
-  meas tran sob_conv find v(xconv.sob) at=$&tread
-  let read_deq = so_deq - sob_deq
-  let read_conv = so_conv - sob_conv
-  echo offset: run $&run lp_sa_deq $&vin_deq V reads $&read_deq V and lp_sa_conv $&vin_conv V reads $&read_conv V
+  let read_deq = read_deq * 0
+  let read_conv = read_conv * 0
+  let split_deq = v(xdeq.so) - v(xdeq.sob)
+  let split_conv = v(xconv.so) - v(xconv.sob)
+  let k = 0
+  while k < reads
+    let at = read_times[k]
+    meas tran at_deq find split_deq at=$&at
+    meas tran at_conv find split_conv at=$&at
+    let read_deq[k] = at_deq
+    let read_conv[k] = at_conv
+    let k = k + 1
+  end
+  let last_deq = read_deq[last]
+  let last_conv = read_conv[last]
+  echo offset: run $&run lp_sa_deq $&vin_deq V reads $&last_deq V and lp_sa_conv $&vin_conv V reads $&last_conv V
 
   * a read of exactly zero is a measurement that failed
-  if read_deq = 0
+  if read_deq[last] = 0
     echo offset: no read of lp_sa_deq in run $&run
     quit 1
   end
-  if read_conv = 0
+  if read_conv[last] = 0
     echo offset: no read of lp_sa_conv in run $&run
     quit 1
   end
 
   * run 2 must read the other way from run 1
   if run = 2
-    if read_deq * first_deq > 0
+    if read_deq[last] * first_deq > 0
       echo offset: lp_sa_deq reads the same at 0 and $&vin_deq V, so the trip point is out of range
       quit 1
     end
-    if read_conv * first_conv > 0
+    if read_conv[last] * first_conv > 0
       echo offset: lp_sa_conv reads the same at 0 and $&vin_conv V, so the trip point is out of range
       quit 1
     end
   end
   if run = 1
-    let first_deq = read_deq
-    let first_conv = read_conv
+    let first_deq = read_deq[last]
+    let first_conv = read_conv[last]
   end
 
   * a read of one puts the trip point at or below vin
-  if read_deq > 0
+  if read_deq[last] > 0
     let hi_deq = vin_deq
+    let read_hi_deq = read_deq
   else
     let lo_deq = vin_deq
+    let read_lo_deq = read_deq
   end
-  if read_conv > 0
+  if read_conv[last] > 0
     let hi_conv = vin_conv
+    let read_hi_conv = read_conv
   else
     let lo_conv = vin_conv
+    let read_lo_conv = read_conv
   end
   destroy all
 
   if run = 1
-    if read_deq > 0
+    if read_deq[last] > 0
       let vin_deq = lo_deq
     else
       let vin_deq = hi_deq
     end
-    if read_conv > 0
+    if read_conv[last] > 0
       let vin_conv = lo_conv
     else
       let vin_conv = hi_conv
@@ -138,8 +166,28 @@ while run <= 8
   let run = run + 1
 end
 
+echo offset: lp_sa_deq reads $&read_lo_deq V at $&lo_deq V and $&read_hi_deq V at $&hi_deq V
+echo offset: lp_sa_conv reads $&read_lo_conv V at $&lo_conv V and $&read_hi_conv V at $&hi_conv V
+
+* figures in mV
 let offset_mv = 1000 * (lo_deq + hi_deq) / 2
+let k = last
+while k >= 0
+  if read_lo_deq[k] < 0 & read_hi_deq[k] > 0 & read_hi_deq[k] < linear_read & -read_lo_deq[k] < linear_read & read_hi_deq[k] - read_lo_deq[k] >= min_gain * (hi_deq - lo_deq)
+    let offset_mv = 1000 * (lo_deq - read_lo_deq[k] * (hi_deq - lo_deq) / (read_hi_deq[k] - read_lo_deq[k]))
+    break
+  end
+  let k = k - 1
+end
 let conv_offset_mv = 1000 * (lo_conv + hi_conv) / 2
+let k = last
+while k >= 0
+  if read_lo_conv[k] < 0 & read_hi_conv[k] > 0 & read_hi_conv[k] < linear_read & -read_lo_conv[k] < linear_read & read_hi_conv[k] - read_lo_conv[k] >= min_gain * (hi_conv - lo_conv)
+    let conv_offset_mv = 1000 * (lo_conv - read_lo_conv[k] * (hi_conv - lo_conv) / (read_hi_conv[k] - read_lo_conv[k]))
+    break
+  end
+  let k = k - 1
+end
 echo offset_mv = $&offset_mv
 echo conv_offset_mv = $&conv_offset_mv
 .endc

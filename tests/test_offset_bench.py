@@ -16,6 +16,7 @@ CONV = CASES / "lp_sa_conv.sp"
 DEQ_NO_SO = CASES / "lp_sa_deq_no_so.sp"
 CONV_NO_SO = CASES / "lp_sa_conv_no_so.sp"
 DEQ_LOAD = CASES / "lp_sa_deq_load.sp"
+DEQ_LINEAR = CASES / "lp_sa_deq_linear.sp"
 
 # the last bracket is 1.5625 mV wide, and the stand-ins switch over 0.1 mV
 TOLERANCE_MV = 1.6
@@ -99,11 +100,38 @@ def assert_no_figure(result):
 def test_trip_point_found(tmp_path, deq_mv, conv_mv):
     result = run_bench(tmp_path, [DEQ, CONV], trips(deq_mv, conv_mv))
     assert result.code == 0, result.log
+    assert not re.search(r"^Error", result.log, re.M | re.I), result.log
     assert result.runs() == list(range(1, RUNS + 1))
     [offset] = result.figures("offset_mv")
     [conv_offset] = result.figures("conv_offset_mv")
     assert abs(offset - deq_mv) <= TOLERANCE_MV
     assert abs(conv_offset - conv_mv) <= TOLERANCE_MV
+
+
+# the straight-line zero while the latch is linear
+
+def bracket_middle(trip_mv):
+    """Middle of the 1.5625 mV bracket that the bisection ends in."""
+    width = 100 / 64
+    return (trip_mv // width + 0.5) * width
+
+
+@pytest.mark.parametrize("gain, trip_mv, expected", [
+    (100, 37.3, 37.3),
+    (100, -23.9, -23.9),
+    (12, 5.1, 5.1),
+    (8, 37.3, bracket_middle(37.3)),
+    # the low end of the last bracket, 35.94 mV, reads 0.27 V, then 0.31 V
+    (200, 37.3, 37.3),
+    (230, 37.3, bracket_middle(37.3)),
+    (1000, 37.3, bracket_middle(37.3)),
+])
+def test_linear_reads_give_the_straight_line_zero(tmp_path, gain, trip_mv, expected):
+    parameters = {"gain_deq": gain, **trips(trip_mv, -23)}
+    result = run_bench(tmp_path, [DEQ_LINEAR, CONV], parameters)
+    assert result.code == 0, result.log
+    [offset] = result.figures("offset_mv")
+    assert offset == pytest.approx(expected, abs=0.01)
 
 
 # trip points past the range
