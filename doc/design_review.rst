@@ -34,16 +34,16 @@ Plan review
      - open
    * - 5
      - The offset budget counted one mismatch term.
-     - The sizing module's offset sum against one 40-sample run at tt (step 4). The offset bench comes in step 2.
-     - open
+     - The offset bench (benches/offset.sp) draws every mismatch term of the kit on every device of both variants, 40 fixed seeds at all 17 corners, in every sign-off run. The sign-off run of this tree gives a sigma of 8.0 to 8.7 mV against the hand sum of 7.2 to 12 mV (doc/offset.md). The sizing module's term-by-term sum comes in step 4.
+     - covered
    * - 6
      - CI time had no margin on 2 cores.
-     - doc/runtime.md holds the time of a whole sign-off run and of CI on two cores. The table of bench times starts with the offset bench (step 2).
-     - open
+     - doc/runtime.md holds the time of one offset run, of a whole sign-off run and of CI on two cores, each with the command that measured it.
+     - covered
    * - 7
      - offset_total was one-sided and could miss the latch fault.
-     - offset_total is two-sided and offset_systematic is a locked row. The latch_nmos_longer fault comes with the offset bench (step 2).
-     - open
+     - offset_total is two-sided and offset_systematic is a locked row. The latch_nmos_longer fault (mn1 longer in both views) must fail offset_systematic in every sign-off run. While the first floorplan misses that row without the fault, the catch proves little, so the strip floorplan (step 3) checks it again.
+     - covered
    * - 8
      - The wake bench would have measured the wake-up glitch.
      - The wake bench with both polarities, outputs measured after SAE and a bench case that always resolves one way (step 4).
@@ -78,11 +78,11 @@ Second review: the replica timer and the split row
      - state
    * - 13
      - The latch holds less split than the bitlines.
-     - The split bench prints V(SO) - V(SOB) at SAE, with a floor of 72 mV (step 6). Pending row review:latch_split.
-     - open
+     - The split bench prints V(SO) - V(SOB) at SAE, with a floor of 72 mV (step 6). Pending row review:latch_split. The amplifier alone, with a bitline ramped at 1.3 mV/ps to 90 mV at SAE, holds 37.5 mV at ss, 1.08 V, 125 C on the schematic and 10.8 mV on the first floorplan (doc/runs/latch_split). The pass PMOS close during the SAE edge and take about half of the split, which the RC estimate of the plan leaves out.
+     - failing
    * - 14
      - The lowest split had no allowance for mismatch.
-     - A 40-sample split run at the two bounding conditions (step 6). Pending row review:split_mismatch.
+     - A 40-sample split run at the two bounding conditions (step 6). Pending row review:split_mismatch. From the kit's mismatch library a 0.30/0.13 um pass gate has sigma(Vth) = 19.7 mV, and a 3-sigma step takes 11 to 17% off the cell current (hand figure and DC runs of a cell).
      - open
    * - 15
      - The timer was signed off without the row driver and wordline load.
@@ -128,3 +128,38 @@ Third review: the strip floorplan, the timer's word load and the floors
      - An exact mirror image cannot be drawn.
      - The mirrored strip floorplan with one balanced twist per pair, the symmetry test and offset_systematic (step 3).
      - open
+
+Cases of the second review
+--------------------------
+
+A second reading of the plan, with hand calculations and no simulation, filed five cases. They are the findings 13 to 17 above, which the plan already carries as rules for the timer and the split bench of step 6. Each was checked again here with the shortest run that the parts built so far allow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 50 12
+
+   * - case
+     - finding
+     - check
+     - state
+   * - 1
+     - 13
+     - Held, and worse than the case estimated. doc/runs/latch_split ramps BL on lp_sa_deq alone at one corner at a time. The latch holds 37.5 to 48.1 mV of 90 and 150 mV bitline splits on the schematic and 9.3 to 14.8 mV on the first floorplan, against the 55 and 63 mV of the case.
+     - not built yet, listed
+   * - 2
+     - 14
+     - Held by hand. sigma(Vth) of the pass gate is 19.7 mV from the kit's mismatch library, and 3 sigma costs 11 to 17% of cell current in DC runs of a cell at tt and at ss, 125 C.
+     - not built yet, listed
+   * - 3
+     - 15
+     - Needs the timer, the row driver and the column. Rule in the plan, case on the pending list.
+     - not built yet, listed
+   * - 4
+     - 16
+     - Needs the timer and its SAE driver. Rule in the plan, case on the pending list.
+     - not built yet, listed
+   * - 5
+     - 17
+     - Needs lp_column64. Rule in the plan, case on the pending list.
+     - not built yet, listed
+

@@ -260,17 +260,19 @@ def paint_row(paint, row, track_y):
                 gl = strip.length // 2
                 glx = x - gl
                 ghx = x - gl + strip.length
+                # the pad covers a gate longer than itself, else the gate corners overhang Activ too little (Gat.c)
+                pad_x1, pad_x2 = min(x - PAD // 2, glx), max(x + PAD // 2, ghx)
                 if row.facing < 0:
                     pad_low, pad_high = low - PAD_OFFSET - PAD, low - PAD_OFFSET
                     paint.rect("poly", glx, pad_high - 1, ghx, high + r.Gat_c)
-                    paint.rect("poly", x - PAD // 2, pad_low, x + PAD // 2, pad_high)
+                    paint.rect("poly", pad_x1, pad_low, pad_x2, pad_high)
                     pcy = pad_low + (PAD - r.Cnt_a) // 2
                     paint.rect("pc", x - r.Cnt_a // 2, pcy, x + r.Cnt_a // 2, pcy + r.Cnt_a)
                     paint.rect("m1", x - half, ty - via_half - r.V1_c1, x + half, pcy + r.Cnt_a + r.M1_c1)
                 else:
                     pad_low, pad_high = high + PAD_OFFSET, high + PAD_OFFSET + PAD
                     paint.rect("poly", glx, low - r.Gat_c, ghx, pad_low + 1)
-                    paint.rect("poly", x - PAD // 2, pad_low, x + PAD // 2, pad_high)
+                    paint.rect("poly", pad_x1, pad_low, pad_x2, pad_high)
                     pcy = pad_low + (PAD - r.Cnt_a) // 2
                     paint.rect("pc", x - r.Cnt_a // 2, pcy, x + r.Cnt_a // 2, pcy + r.Cnt_a)
                     paint.rect("m1", x - half, pcy - r.M1_c1, x + half, ty + via_half + r.V1_c1)

@@ -314,3 +314,18 @@ def test_tap_strip_too_narrow_for_a_contact_is_refused():
         tap_strip(paint, "psd", 0, 0, 400, narrow)
     tap_strip(paint, "psd", 0, 0, 400, narrow + 1)
     assert any(rect[0] == "psc" for rect in paint.rects)
+
+
+def test_gate_pad_covers_a_gate_longer_than_itself():
+    long_gates = [replace(d, l=0.35) if d.name.startswith(("mn1", "mn3")) else d for d in CELL.devices]
+    paint = sa_layout.build(replace(CELL, devices=long_gates))
+    length = round(0.35 / rules.GRID_UM)
+    polys = [rect[1:] for rect in paint.rects if rect[0] == "poly"]
+    contacts = [rect[1:] for rect in paint.rects if rect[0] == "pc"]
+    pads = [box for box in polys if any(overlap(box, contact) == area(contact) for contact in contacts)]
+    assert max(box[2] - box[0] for box in pads) >= length
+    gate_polys = [box for box in polys if box[2] - box[0] == length]
+    assert gate_polys
+    for gate in gate_polys:
+        touching = [pad for pad in pads if overlap(pad, gate) > 0]
+        assert all(pad[0] <= gate[0] and pad[2] >= gate[2] for pad in touching)

@@ -1,6 +1,6 @@
 # ledger-pair
 
-Read-path cells of a small SRAM on IHP SG13G2, built from our own Python layout primitives with sg13_lv_nmos and sg13_lv_pmos at 1.2 V. The central cell is lp_sa_deq, a double-equalised (DEQ) latch sense amplifier after the SRAM macro paper "An Ultra-High Speed 1.7ns Access 1Mb CMOS SRAM macro" (section "A New Sense Amplifier"). The conventional latch, a replica sense-enable timer, a 6T bitcell tile and a 64-row replica column follow in later steps.
+Read-path cells of a small SRAM on IHP SG13G2, built from our own Python layout primitives with sg13_lv_nmos and sg13_lv_pmos at 1.2 V. The central cell is lp_sa_deq, a double-equalised (DEQ) latch sense amplifier after the SRAM macro paper "An Ultra-High Speed 1.7ns Access 1Mb CMOS SRAM macro" (section "A New Sense Amplifier"). lp_sa_conv, the conventional latch, is the same cell without the two DEQ PMOS and serves as the reference for its offset. A replica sense-enable timer, a 6T bitcell tile and a 64-row replica column follow in later steps.
 
 The package `ledger_pair` writes every view from one sizing record. The xschem writer draws the schematic and symbol, and the layout writer emits Magic Tcl, which Magic turns into .mag and GDS. Neither writer reads the other's output.
 
@@ -29,13 +29,17 @@ The machine must provide the IHP SG13G2 kit under `$PDK_ROOT`, Magic, xschem, ng
 | signoff/readpath.limits.toml | the specification: corners and rows (locked copy) |
 | signoff/pending | open items, each with its reason (narrowed from the locked list) |
 
-The faults are patches in tests/faults/ that signoff applies to a copy of the project. deq_device_deleted removes mp4a from the layout and must fail LVS. guard_ring_removed leaves out the p+ ring and must fail `make check-guard-ring`, our own KLayout check that every gate sits inside a closed, contacted and strapped p+ ring.
+The benches are in benches/. benches/offset.sp finds the input offset of both amplifiers on one mismatch sample and runs at every corner, without mismatch and with 40 fixed seeds (doc/offset.md).
+
+The faults are patches in tests/faults/ that signoff applies to a copy of the project. deq_device_deleted removes mp4a from the layout and must fail LVS. guard_ring_removed leaves out the p+ ring and must fail `make check-guard-ring`, our own KLayout check that every gate sits inside a closed, contacted and strapped p+ ring. latch_nmos_longer draws mn1 of lp_sa_deq 20% longer in both views and must fail offset_systematic.
 
 ## Documents
 
 | document | contents |
 |---|---|
-| doc/lp_sa_deq.md | the amplifier, its ports, floorplan and sign-off results |
+| doc/lp_sa_deq.md | the amplifier and the conventional latch, their ports, floorplan and sign-off results |
+| doc/offset.md | the offset bench, its sign convention, its checks and the offset of both amplifiers |
 | doc/sizing.md | the starting sizes and the hand calculation behind each |
 | doc/design_review.rst | each finding of the design review, and the test or run that covers it |
-| doc/runtime.md | time of the sign-off run and of CI on two cores |
+| doc/runtime.md | time of each bench, of the sign-off run and of CI on two cores |
+| doc/runs/ | small runs behind figures of the documents, each with its Makefile |

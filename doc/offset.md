@@ -1,0 +1,90 @@
+# Offset bench
+
+The input offset of a sense amplifier is the bitline split at which it reads one as often as zero. We write it as the trip point of vin = V(BL) - V(BLB). A positive offset means that BL must sit that much above BLB to read one, and every offset figure of this project uses that sign. A read of one is Q high, which follows SO high and SOB low.
+
+benches/offset.sp measures lp_sa_deq and lp_sa_conv in one circuit, so that one run of one mismatch sample prints both figures, offset_mv and conv_offset_mv. signoff runs it on the extracted netlists at all 17 corners, once with no mismatch for offset_systematic and with 40 fixed seeds for offset_sigma, offset_total, conv_offset_sigma and our own row offset_sigma_floor.
+
+## Stimulus
+
+Each bitline sits at VDD less its own drop, and only one side drops, as under a cell that pulls one bitline down from its precharge. For vin > 0 BLB is at VDD - vin and BL at VDD. PD is low. SAE is low for 100 ps, long after the operating point has settled SO, SOB, SM and SMB onto the bitlines, and then rises in 20 ps. The inputs are held while the latch resolves. Q and QB each carry cload (10 fF in the rows).
+
+| source | value |
+|---|---|
+| VDD | vdd of the corner |
+| BL, BLB | VDD less a drop of max(0, -vin) and max(0, vin) |
+| SAE | 0 V until 100 ps, then VDD after a 20 ps edge |
+| PD | 0 V |
+| Q, QB | cload each |
+
+## Search
+
+A read is V(SO) - V(SOB) at 1.6 ns, 1.49 ns after SAE has crossed VDD/2. Its sign decides: positive reads one. Near the trip point the latch of the first floorplan may not have resolved by then, but once it regenerates the sign no longer changes. The outputs are not read, because the mismatch of the small output inverters (sigma(Vth) of about 15 mV for the 0.5/0.13 um NMOS) could decide them while SO and SOB are still close. SO and SOB carry labels in the layout so that a run under a layout fault can probe them too.
+
+The search is a bisection of vin over -100 to +100 mV with 8 transients, and each transient moves the searches of both variants.
+
+1. Run 1 reads vin = 0.
+2. Run 2 reads the end of the range on the side that run 1 points to (-100 mV after a one, +100 mV after a zero). It must read the other way. If it does not, the trip point lies outside the range, and the deck prints which amplifier and exits with an error, so that signoff voids the run. A measurement that fails (a read of exactly 0 V) voids the run the same way.
+3. Runs 3 to 8 halve the 100 mV bracket to 1.5625 mV.
+
+The reads are also kept at six earlier times (0.2 to 0.9 ns). The figure is the straight-line zero between the two ends of the last bracket, taken at the latest read time at which both ends read less than 0.3 V with opposite signs and the slope between them is at least 10 V/V. Under those conditions the latch is regenerating but still linear, so the zero is found to well under a millivolt. Otherwise the figure is the middle of the bracket, within 0.78 mV of the trip point. On the first floorplan the straight line applies in most runs. On the schematic, which regenerates about six times faster, it applies at the earlier read times.
+
+One run on both extracted netlists takes 1.3 to 1.6 core-seconds (doc/runtime.md).
+
+## Checks of the bench
+
+| check | what it shows | where |
+|---|---|---|
+| stand-in cells | The deck finds trip points of ideal comparators at unequal values in both orders, and at +-99 mV. It voids the run at +-100.5 mV on either variant, with an inner node missing, with a cell missing, or with a cell that has no .ends. It takes exactly 8 transients, and the straight line applies on each side of its read and slope limits. | tests/test_offset_bench.py |
+| sweep | SWEEP_RESULT | doc/runs/offset_sweep |
+| skewed latch | SKEW_RESULT | tests/test_skewed_latch.py |
+| schematic | With no mismatch the schematic of both variants, which is symmetric, gives an offset below 0.001 mV at every corner. | `signoff sim signoff/readpath.toml offset --schematic --samples 0` |
+
+## Mismatch draws
+
+DRAWS_RESULT
+
+## Results
+
+From the sign-off run of this tree (`signoff run signoff/readpath.toml`, signoff 1.6c, 2026-12-22), on the extracted netlists of the first floorplan. The sigma and the mean plus and minus three sigma come from the same 40 seeds at each corner. Figures in mV.
+
+| corner | systematic | sigma | mean - 3 sigma | mean + 3 sigma | sigma, lp_sa_conv |
+|---|---|---|---|---|---|
+| tt | 6.1 | 8.3 | -17.8 | 32.2 | 9.6 |
+| ff_1v32_m55 | 7.5 | 8.4 | -16.5 | 33.8 | 9.4 |
+| fs_1v32_m55 | 7.0 | 8.3 | -16.8 | 33.2 | 9.3 |
+| sf_1v32_m55 | 6.3 | 8.4 | -17.8 | 32.7 | 9.2 |
+| ss_1v32_m55 | 6.0 | 8.7 | -18.8 | 33.3 | 9.2 |
+| ff_1v32_125 | 7.0 | 8.3 | -16.8 | 32.9 | 9.4 |
+| fs_1v32_125 | 6.2 | 8.3 | -17.8 | 32.2 | 9.6 |
+| sf_1v32_125 | 6.2 | 8.4 | -18.0 | 32.5 | 9.6 |
+| ss_1v32_125 | 5.5 | 8.4 | -18.6 | 31.6 | 9.6 |
+| ff_1v08_m55 | 6.6 | 8.3 | -17.0 | 32.6 | 9.3 |
+| fs_1v08_m55 | 6.1 | 8.3 | -17.6 | 32.2 | 9.2 |
+| sf_1v08_m55 | 6.5 | 8.3 | -17.3 | 32.8 | 9.0 |
+| ss_1v08_m55 | 5.9 | 8.3 | -17.8 | 32.0 | 8.8 |
+| ff_1v08_125 | 6.0 | 8.0 | -16.8 | 31.0 | 9.2 |
+| fs_1v08_125 | 5.4 | 8.0 | -17.5 | 30.5 | 9.2 |
+| sf_1v08_125 | 5.5 | 8.0 | -17.5 | 30.7 | 9.2 |
+| ss_1v08_125 | 4.8 | 8.0 | -18.1 | 29.9 | 9.1 |
+
+| row | limit | worst | state |
+|---|---|---|---|
+| offset_sigma | at most 15 mV | 8.7 mV at ss_1v32_m55 | met |
+| offset_sigma_floor (own) | at most 12 mV | 8.7 mV at ss_1v32_m55 | met |
+| offset_total | -45 to 45 mV | 33.8 mV at ff_1v32_m55 | met |
+| offset_systematic | -5 to 5 mV | 7.5 mV at ff_1v32_m55, met only at ss_1v08_125 | missed, pending |
+| conv_offset_sigma (stretch) | none | 9.6 mV at fs_1v32_125 | measured |
+| goal offset_gain | none | 1.10 (9.58 / 8.68 mV) | computed |
+
+The mismatch sigma of 8.0 to 8.7 mV lies within the hand estimate of 7.2 to 12 mV (doc/sizing.md, section Offset sum). The DEQ gains only 10% over the conventional latch in sigma, where Table 1 of the reference suggested a larger gain from the latch NMOS. The sizing step will split the measured sigma by device pair.
+
+The systematic offset is the layout's. Both schematics give under 0.001 mV. On the extracted netlist lp_sa_deq sits 4.8 to 7.5 mV positive and lp_sa_conv 10.0 to 16.7 mV negative (`signoff sim signoff/readpath.toml offset --samples 0`), so the DEQ halves the drift of this floorplan. The total wiring of SO and SOB agrees within 0.4%, but the couplings do not:
+
+| coupling of SO | fF | its mirror, coupling of SOB | fF |
+|---|---|---|---|
+| SO to VDD | 7.22 | SOB to VDD | 2.32 |
+| SO to VV | 1.31 | SOB to VV | 6.74 |
+| SO to SMB | 7.04 | SOB to SM | 5.66 |
+| SO to SOB | 26.2 | | |
+
+SM carries 25.7 fF of wiring, of which 5.7 fF couples to SOB, and only 0.58 fF to its own SO. Half of the wiring of SO couples to SOB, which also slows the latch about sixfold against the schematic (doc/runs/latch_split). The mirrored strip floorplan of the next step is judged by offset_systematic.
