@@ -28,9 +28,11 @@ Cqb_conv qb_conv 0 {cload}
 * that run 1 points to, which must read the other way. Runs 3 to 8 halve
 * the 100 mV bracket to 1.5625 mV.
 * A read is V(SO) - V(SOB), and its sign at the last read time decides.
-* Near the trip point the latch may not have resolved by then, but once
-* it regenerates that sign no longer changes. The outputs are not read,
-* because the mismatch of the small output inverters could decide them.
+* Near the trip point the latch may not have resolved by then, so that
+* time must lie well into the regeneration: on the first floorplan at ss,
+* 1.08 V, -55 C a read at 1.6 ns still changed sign later. The outputs
+* are not read, because the mismatch of the small output inverters could
+* decide them while SO and SOB are close.
 * The figure is the straight-line zero between the ends of the last
 * bracket, at the latest read time at which both ends still read less
 * than linear_read with opposite signs and a gain of at least min_gain,
@@ -38,10 +40,10 @@ Cqb_conv qb_conv 0 {cload}
 * the middle of the bracket.
 
 * read times after the start, the last decides; stop time
-compose read_times values 0.2e-9 0.25e-9 0.3e-9 0.4e-9 0.6e-9 0.9e-9 1.6e-9
+compose read_times values 0.2e-9 0.25e-9 0.3e-9 0.4e-9 0.6e-9 0.9e-9 1.2e-9 1.6e-9 2e-9 2.5e-9
 let reads = length(read_times)
 let last = reads - 1
-let tstop = 1.7e-9
+let tstop = 2.6e-9
 let linear_read = 0.3
 let min_gain = 10
 

@@ -193,11 +193,11 @@ def test_default_load_reaches_outputs(tmp_path):
     result = run_bench(tmp_path, [DEQ_LOAD, CONV], {"trip_conv": "-23m"}, cload="10f")
     assert result.code == 0, result.log
     [offset] = result.figures("offset_mv")
-    assert abs(offset - 74.5) <= TOLERANCE_MV
+    assert abs(offset - 59.75) <= TOLERANCE_MV
 
 
 def test_header_load_reaches_outputs(tmp_path):
     result = run_bench(tmp_path, [DEQ_LOAD, CONV], {"trip_conv": "-23m"}, cload="20f")
     assert result.code == 0, result.log
     [offset] = result.figures("offset_mv")
-    assert abs(offset - 37.25) <= TOLERANCE_MV
+    assert abs(offset - 29.875) <= TOLERANCE_MV

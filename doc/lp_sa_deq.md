@@ -31,6 +31,12 @@ Device names follow Table 1 of the reference. Sizes are the starting values of l
 
 The three matched pairs (mp0 and mp2, mn1 and mn3, mn4 and mn5) are drawn as cross-quads. Each device is split into two S-D-S units of two fingers, and every unit has a dummy at each diffusion end with its gate on the rail (VSS for NMOS, VDD for PMOS) and both terminals on the device's source net. The dummies are instances in the schematic too, so that LVS compares them. Every device is an sg13_lv_nmos or sg13_lv_pmos, and no instance carries m=.
 
+## Conventional latch
+
+lp_sa_conv is lp_sa_deq without mp4a and mp4b. It comes from the same generator, sizing record and floorplan, so that the two cells differ in those two devices alone, and it is the reference for the offset gain of the DEQ. Without the DEQ PMOS, SM and SMB float while SAE is low and charge through mn1 and mn3 towards a threshold below SO and SOB. The offset bench starts from that settled state (about 1.04 V at tt). In the layout the two DEQ columns and the SM and SMB tracks of the PMOS channels drop out, and the rest is drawn as in lp_sa_deq. Both cells run through DRC, LVS, extraction and the guard-ring check.
+
+SO, SOB, SM and SMB carry labels in the layout of both cells, on their Metal3 jumper or their only Metal2 track, so that a bench can probe them in a run under a layout fault, where signoff keeps only the labelled names.
+
 ## First floorplan
 
 The first layout places two PMOS rows in one NWell over two NMOS rows, all inside a contacted p+ ring strapped in Metal1, with an n+ tap in the NWell. The cross-quads of the latch PMOS, latch NMOS and footers each span two rows (A B over B A). Every contact and gate column has its own Metal1 stub into a routing channel beside its row, where each net has one Metal2 track, and Metal3 jumpers to the right join the tracks of a net.

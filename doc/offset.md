@@ -18,7 +18,7 @@ Each bitline sits at VDD less its own drop, and only one side drops, as under a 
 
 ## Search
 
-A read is V(SO) - V(SOB) at 1.6 ns, 1.49 ns after SAE has crossed VDD/2. Its sign decides: positive reads one. Near the trip point the latch of the first floorplan may not have resolved by then, but once it regenerates the sign no longer changes. The outputs are not read, because the mismatch of the small output inverters (sigma(Vth) of about 15 mV for the 0.5/0.13 um NMOS) could decide them while SO and SOB are still close. SO and SOB carry labels in the layout so that a run under a layout fault can probe them too.
+A read is V(SO) - V(SOB) at 2.5 ns, 2.39 ns after SAE has crossed VDD/2. Its sign decides: positive reads one. Near the trip point the latch of the first floorplan has not resolved by then, but it regenerates, and from there on the sign no longer changes. An earlier read at 1.6 ns was not far enough: at ss, 1.08 V, -55 C its sign still changed later at some inputs and moved the figure by about 1 mV (doc/runs/offset_sweep). The outputs are not read, because the mismatch of the small output inverters (sigma(Vth) of about 15 mV for the 0.5/0.13 um NMOS) could decide them while SO and SOB are still close. SO and SOB carry labels in the layout so that a run under a layout fault can probe them too.
 
 The search is a bisection of vin over -100 to +100 mV with 8 transients, and each transient moves the searches of both variants.
 
@@ -26,7 +26,7 @@ The search is a bisection of vin over -100 to +100 mV with 8 transients, and eac
 2. Run 2 reads the end of the range on the side that run 1 points to (-100 mV after a one, +100 mV after a zero). It must read the other way. If it does not, the trip point lies outside the range, and the deck prints which amplifier and exits with an error, so that signoff voids the run. A measurement that fails (a read of exactly 0 V) voids the run the same way.
 3. Runs 3 to 8 halve the 100 mV bracket to 1.5625 mV.
 
-The reads are also kept at six earlier times (0.2 to 0.9 ns). The figure is the straight-line zero between the two ends of the last bracket, taken at the latest read time at which both ends read less than 0.3 V with opposite signs and the slope between them is at least 10 V/V. Under those conditions the latch is regenerating but still linear, so the zero is found to well under a millivolt. Otherwise the figure is the middle of the bracket, within 0.78 mV of the trip point. On the first floorplan the straight line applies in most runs. On the schematic, which regenerates about six times faster, it applies at the earlier read times.
+The reads are also kept at nine earlier times (0.2 to 2.0 ns). The figure is the straight-line zero between the two ends of the last bracket, taken at the latest read time at which both ends read less than 0.3 V with opposite signs and the slope between them is at least 10 V/V. Under those conditions the latch is regenerating but still linear, so the zero lies within a few tenths of a millivolt of the trip point. Otherwise the figure is the middle of the bracket, within 0.78 mV of the trip point. On the first floorplan the straight line applies in most runs. On the schematic, which regenerates about six times faster, it applies at the earlier read times.
 
 One run on both extracted netlists takes 1.3 to 1.6 core-seconds (doc/runtime.md).
 
@@ -35,13 +35,15 @@ One run on both extracted netlists takes 1.3 to 1.6 core-seconds (doc/runtime.md
 | check | what it shows | where |
 |---|---|---|
 | stand-in cells | The deck finds trip points of ideal comparators at unequal values in both orders, and at +-99 mV. It voids the run at +-100.5 mV on either variant, with an inner node missing, with a cell missing, or with a cell that has no .ends. It takes exactly 8 transients, and the straight line applies on each side of its read and slope limits. | tests/test_offset_bench.py |
-| sweep | SWEEP_RESULT | doc/runs/offset_sweep |
-| skewed latch | SKEW_RESULT | tests/test_skewed_latch.py |
+| sweep | At seed 1 a sweep of vin in 1 mV steps with the same stimulus and read puts the flip within 0.5 mV of the search, on both variants, at tt and at ss, 1.08 V, -55 C (limit 2 mV). A sweep read at 9.9 ns agrees with it as well. The search of this harness equals sample 1 of `signoff sim`, so both draw the same mismatch. | doc/runs/offset_sweep, tests/test_offset_sweep.py |
+| skewed latch | A patch to a copy of the schematic netlists gives mn1 20 mV less gate drive through an ideal source, as a threshold 20 mV higher. With no mismatch at tt the trip point moves by -19.1 mV in lp_sa_conv, against -20 mV by hand (the currents of mn1 and mn3 balance when V(SOB) - Vth1 = V(SO) - Vth3), and by -16.4 mV in lp_sa_deq, against -11.3 mV by hand (the 9/16 that doc/sizing.md takes from Table 1 of the reference). The test allows a factor of 2 with the right sign. | tests/test_skewed_latch.py, tests/cases/offset/skewed_latch.patch |
 | schematic | With no mismatch the schematic of both variants, which is symmetric, gives an offset below 0.001 mV at every corner. | `signoff sim signoff/readpath.toml offset --schematic --samples 0` |
 
 ## Mismatch draws
 
-DRAWS_RESULT
+The kit's sg13_lv_nmos and sg13_lv_pmos subcircuits draw w, l, delvto and factuo with agauss for every instance, in the order in which ngspice expands the netlist. With both cells in one circuit, lp_sa_deq (first) and lp_sa_conv therefore share no draw at a seed, and their two offsets in one sample are independent. offset_gain compares two independent sets of 40.
+
+This was checked at seed 1 on the schematic netlists (76 instances) and the extracted ones (122), by printing the drawn delvto, factuo, w and l of every instance after an operating point, for example `@n.xdeq.xmn1.nsg13_lv_nmos[delvto]`. No value is shared. The delvto of mn1 is 0.385 mV in lp_sa_deq and -4.503 mV in lp_sa_conv. A run with the two instances swapped showed that a draw belongs to a place in the expanded netlist, not to a device. A device added to or removed from lp_sa_deq (as the deq_device_deleted fault does) changes every draw of lp_sa_conv, and so does a change of instance order.
 
 ## Results
 
@@ -76,7 +78,7 @@ From the sign-off run of this tree (`signoff run signoff/readpath.toml`, signoff
 | conv_offset_sigma (stretch) | none | 9.6 mV at fs_1v32_125 | measured |
 | goal offset_gain | none | 1.10 (9.58 / 8.68 mV) | computed |
 
-The mismatch sigma of 8.0 to 8.7 mV lies within the hand estimate of 7.2 to 12 mV (doc/sizing.md, section Offset sum). The DEQ gains only 10% over the conventional latch in sigma, where Table 1 of the reference suggested a larger gain from the latch NMOS. The sizing step will split the measured sigma by device pair.
+The mismatch sigma of 8.0 to 8.7 mV lies within the hand estimate of 7.2 to 12 mV (doc/sizing.md, section Offset sum). The DEQ gains only 10% over the conventional latch in sigma, where Table 1 of the reference suggested a larger gain from the latch NMOS. The skewed-latch check points the same way: a threshold step on mn1 moves lp_sa_deq by 0.86 of what it moves lp_sa_conv, where the hand estimate took 9/16. The sizing step will split the measured sigma by device pair.
 
 The systematic offset is the layout's. Both schematics give under 0.001 mV. On the extracted netlist lp_sa_deq sits 4.8 to 7.5 mV positive and lp_sa_conv 10.0 to 16.7 mV negative (`signoff sim signoff/readpath.toml offset --samples 0`), so the DEQ halves the drift of this floorplan. The total wiring of SO and SOB agrees within 0.4%, but the couplings do not:
 
