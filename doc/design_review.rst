@@ -34,7 +34,7 @@ Plan review
      - open
    * - 5
      - The offset budget counted one mismatch term.
-     - The offset bench (benches/offset.sp) draws every mismatch term of the kit on every device of both variants, 40 fixed seeds at all 17 corners, in every sign-off run. The sign-off run of this tree gives a sigma of 8.0 to 8.7 mV against the hand sum of 7.2 to 12 mV (doc/offset.md). The sizing module's term-by-term sum comes in step 4.
+     - The offset bench (benches/offset.sp) draws every mismatch term of the kit on every device of both variants, 40 fixed seeds at all 17 corners, in every sign-off run. The sign-off run of this tree gives a sigma of 8.0 to 8.6 mV against the hand sum of 7.2 to 12 mV (doc/offset.md). The sizing module's term-by-term sum comes in step 4.
      - covered
    * - 6
      - CI time had no margin on 2 cores.

@@ -47,40 +47,40 @@ This was checked at seed 1 on the schematic netlists (76 instances) and the extr
 
 ## Results
 
-From the sign-off run of this tree (`signoff run signoff/readpath.toml`, signoff 1.6c, 2026-12-22), on the extracted netlists of the first floorplan. The sigma and the mean plus and minus three sigma come from the same 40 seeds at each corner. Figures in mV.
+From the sign-off run of this tree (`signoff run signoff/readpath.toml`, signoff 1.6c, 2026-12-22, build/signoff/readpath/spec/values.csv), on the extracted netlists of the first floorplan. The sigma and the mean plus and minus three sigma come from the same 40 seeds at each corner. Figures in mV.
 
 | corner | systematic | sigma | mean - 3 sigma | mean + 3 sigma | sigma, lp_sa_conv |
 |---|---|---|---|---|---|
-| tt | 6.1 | 8.3 | -17.8 | 32.2 | 9.6 |
+| tt | 5.9 | 8.3 | -18.0 | 32.1 | 9.6 |
 | ff_1v32_m55 | 7.5 | 8.4 | -16.5 | 33.8 | 9.4 |
-| fs_1v32_m55 | 7.0 | 8.3 | -16.8 | 33.2 | 9.3 |
-| sf_1v32_m55 | 6.3 | 8.4 | -17.8 | 32.7 | 9.2 |
-| ss_1v32_m55 | 6.0 | 8.7 | -18.8 | 33.3 | 9.2 |
-| ff_1v32_125 | 7.0 | 8.3 | -16.8 | 32.9 | 9.4 |
-| fs_1v32_125 | 6.2 | 8.3 | -17.8 | 32.2 | 9.6 |
-| sf_1v32_125 | 6.2 | 8.4 | -18.0 | 32.5 | 9.6 |
-| ss_1v32_125 | 5.5 | 8.4 | -18.6 | 31.6 | 9.6 |
-| ff_1v08_m55 | 6.6 | 8.3 | -17.0 | 32.6 | 9.3 |
-| fs_1v08_m55 | 6.1 | 8.3 | -17.6 | 32.2 | 9.2 |
-| sf_1v08_m55 | 6.5 | 8.3 | -17.3 | 32.8 | 9.0 |
-| ss_1v08_m55 | 5.9 | 8.3 | -17.8 | 32.0 | 8.8 |
-| ff_1v08_125 | 6.0 | 8.0 | -16.8 | 31.0 | 9.2 |
-| fs_1v08_125 | 5.4 | 8.0 | -17.5 | 30.5 | 9.2 |
-| sf_1v08_125 | 5.5 | 8.0 | -17.5 | 30.7 | 9.2 |
-| ss_1v08_125 | 4.8 | 8.0 | -18.1 | 29.9 | 9.1 |
+| fs_1v32_m55 | 7.1 | 8.4 | -16.9 | 33.3 | 9.4 |
+| sf_1v32_m55 | 6.3 | 8.5 | -18.1 | 32.9 | 9.2 |
+| ss_1v32_m55 | 5.9 | 8.6 | -18.8 | 33.0 | 9.2 |
+| ff_1v32_125 | 7.0 | 8.4 | -17.1 | 33.1 | 9.6 |
+| fs_1v32_125 | 6.1 | 8.4 | -18.0 | 32.2 | 9.6 |
+| sf_1v32_125 | 6.3 | 8.4 | -17.8 | 32.5 | 9.8 |
+| ss_1v32_125 | 5.8 | 8.4 | -18.4 | 32.0 | 9.8 |
+| ff_1v08_m55 | 6.5 | 8.3 | -17.2 | 32.6 | 9.3 |
+| fs_1v08_m55 | 5.9 | 8.4 | -18.0 | 32.5 | 9.4 |
+| sf_1v08_m55 | 7.2 | 8.3 | -16.5 | 33.5 | 9.2 |
+| ss_1v08_m55 | 6.2 | 8.5 | -18.1 | 33.0 | 9.1 |
+| ff_1v08_125 | 6.0 | 8.0 | -17.0 | 31.2 | 9.4 |
+| fs_1v08_125 | 5.5 | 8.1 | -17.7 | 30.9 | 9.4 |
+| sf_1v08_125 | 5.7 | 8.2 | -17.7 | 31.2 | 9.4 |
+| ss_1v08_125 | 4.9 | 8.2 | -18.7 | 30.7 | 9.4 |
 
 | row | limit | worst | state |
 |---|---|---|---|
-| offset_sigma | at most 15 mV | 8.7 mV at ss_1v32_m55 | met |
-| offset_sigma_floor (own) | at most 12 mV | 8.7 mV at ss_1v32_m55 | met |
+| offset_sigma | at most 15 mV | 8.6 mV at ss_1v32_m55 | met |
+| offset_sigma_floor (own) | at most 12 mV | 8.6 mV at ss_1v32_m55 | met |
 | offset_total | -45 to 45 mV | 33.8 mV at ff_1v32_m55 | met |
-| offset_systematic | -5 to 5 mV | 7.5 mV at ff_1v32_m55, met only at ss_1v08_125 | missed, pending |
-| conv_offset_sigma (stretch) | none | 9.6 mV at fs_1v32_125 | measured |
-| goal offset_gain | none | 1.10 (9.58 / 8.68 mV) | computed |
+| offset_systematic | -5 to 5 mV | 7.5 mV at ff_1v32_m55, met only at ss_1v08_125 (4.9 mV) | missed, pending |
+| conv_offset_sigma (stretch) | none | 9.6 mV at tt, 9.8 mV at most | measured |
+| goal offset_gain | none | 1.11 (9.58 / 8.62 mV, as signoff takes the two rows) | computed |
 
-The mismatch sigma of 8.0 to 8.7 mV lies within the hand estimate of 7.2 to 12 mV (doc/sizing.md, section Offset sum). The DEQ gains only 10% over the conventional latch in sigma, where Table 1 of the reference suggested a larger gain from the latch NMOS. The skewed-latch check points the same way: a threshold step on mn1 moves lp_sa_deq by 0.86 of what it moves lp_sa_conv, where the hand estimate took 9/16. The sizing step will split the measured sigma by device pair.
+The mismatch sigma of 8.0 to 8.6 mV lies within the hand estimate of 7.2 to 12 mV (doc/sizing.md, section Offset sum). The DEQ gains only 10% over the conventional latch in sigma, where Table 1 of the reference suggested a larger gain from the latch NMOS. The skewed-latch check points the same way: a threshold step on mn1 moves lp_sa_deq by 0.86 of what it moves lp_sa_conv, where the hand estimate took 9/16. The sizing step will split the measured sigma by device pair.
 
-The systematic offset is the layout's. Both schematics give under 0.001 mV. On the extracted netlist lp_sa_deq sits 4.8 to 7.5 mV positive and lp_sa_conv 10.0 to 16.7 mV negative (`signoff sim signoff/readpath.toml offset --samples 0`), so the DEQ halves the drift of this floorplan. The total wiring of SO and SOB agrees within 0.4%, but the couplings do not:
+The systematic offset is the layout's. Both schematics give under 0.001 mV. On the extracted netlist lp_sa_deq sits 4.9 to 7.5 mV positive and lp_sa_conv 10.0 to 16.7 mV negative (`signoff sim signoff/readpath.toml offset --samples 0`), so the DEQ halves the drift of this floorplan. The total wiring of SO and SOB agrees within 0.4%, but the couplings do not:
 
 | coupling of SO | fF | its mirror, coupling of SOB | fF |
 |---|---|---|---|
@@ -90,3 +90,16 @@ The systematic offset is the layout's. Both schematics give under 0.001 mV. On t
 | SO to SOB | 26.2 | | |
 
 SM carries 25.7 fF of wiring, of which 5.7 fF couples to SOB, and only 0.58 fF to its own SO. Half of the wiring of SO couples to SOB, which also slows the latch about sixfold against the schematic (doc/runs/latch_split). The mirrored strip floorplan of the next step is judged by offset_systematic.
+
+## The latch_nmos_longer fault
+
+The fault draws mn1 of lp_sa_deq 0.31 um long instead of 0.26 um, in both views (tests/faults/latch_nmos_longer.patch), and must fail offset_systematic. signoff does not count the catch yet, because the row already fails without the fault. The offset with no mismatch, with and without the patch (`signoff sim signoff/readpath.toml offset --samples 0`, and `--schematic`, on a patched copy):
+
+| corner | extracted | extracted, patched | schematic | schematic, patched |
+|---|---|---|---|---|
+| tt | 5.9 | 6.9 | 0.0 | -16.8 |
+| ss_1v08_m55 | 6.2 | 13.5 | 0.0 | -3.5 |
+| ff_1v32_125 | 7.0 | -2.1 | 0.0 | -38.2 |
+
+On the schematic the longer mn1 moves the offset by -3.5 to -38 mV and fails the row at 16 of 17 corners. On the first floorplan the wiring sets the offset and hides most of the fault: the patched layout reads -2.1 to 13.6 mV and meets the row at 7 corners, all at 125 C, where the unpatched one meets it at one. The strip floorplan must check the catch again once it meets the row.
+
