@@ -148,7 +148,7 @@ A second reading of the plan, with hand calculations and no simulation, filed fi
      - not built yet, listed
    * - 2
      - 14
-     - Held by hand. sigma(Vth) of the pass gate is 19.7 mV from the kit's mismatch library, and 3 sigma costs 11 to 17% of cell current in DC runs of a cell at tt and at ss, 125 C.
+     - Held in a hand calculation. sigma(Vth) of the pass gate is 19.7 mV from the kit's mismatch library, and 3 sigma costs 11 to 17% of cell current in DC runs of a cell at tt and at ss, 125 C.
      - not built yet, listed
    * - 3
      - 15

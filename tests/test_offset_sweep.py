@@ -155,18 +155,6 @@ def test_missing_log_fails(tmp_path, missing):
 
 # whole run on a fresh build
 
-def tracked_copy(destination):
-    """The tracked and new files of the working tree, without build/."""
-    listing = subprocess.run(["git", "ls-files", "-z", "--cached", "--others", "--exclude-standard"],
-                             cwd=REPO, capture_output=True, check=True).stdout
-    for name in filter(None, listing.decode().split("\0")):
-        source = REPO / name
-        if source.is_file():
-            target = destination / name
-            target.parent.mkdir(parents=True, exist_ok=True)
-            shutil.copy2(source, target)
-
-
 def run(command, cwd, log):
     result = subprocess.run(command, cwd=cwd, capture_output=True, text=True)
     log.write_text(result.stdout + result.stderr)
@@ -174,13 +162,13 @@ def run(command, cwd, log):
     return result.stdout
 
 
-def test_sweep_agrees_with_search_on_fresh_build(tmp_path):
+def test_sweep_agrees_with_search_on_fresh_build(tmp_path, working_tree_copy):
     missing = [tool for tool in TOOLS if shutil.which(tool) is None]
     assert not missing, f"missing tools: {', '.join(missing)}"
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
 
     copy = tmp_path / "main"
-    tracked_copy(copy)
+    working_tree_copy(copy)
     run(["make", "all"], copy, tmp_path / "make.log")
     run(["signoff", "extract", "signoff/readpath.toml", "lp_sa_deq", "lp_sa_conv"], copy, tmp_path / "extract.log")
     output = run(["make", "-s", "-C", "doc/runs/offset_sweep", f"RUN={tmp_path / 'run'}"], copy,

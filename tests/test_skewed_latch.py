@@ -30,17 +30,6 @@ HAND_MV = {"lp_sa_conv": -20.0, "lp_sa_deq": -20.0 * 9 / 16}
 FIGURES = {"lp_sa_deq": "offset_mv", "lp_sa_conv": "conv_offset_mv"}
 
 
-def tracked_copy(destination):
-    listing = subprocess.run(["git", "ls-files", "-z", "--cached", "--others", "--exclude-standard"],
-                             cwd=REPO, capture_output=True, check=True).stdout
-    for name in filter(None, listing.decode().split("\0")):
-        source = REPO / name
-        if source.is_file():
-            target = destination / name
-            target.parent.mkdir(parents=True, exist_ok=True)
-            shutil.copy2(source, target)
-
-
 def apply_patch(folder, patch):
     applied = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(patch)], cwd=folder,
                              capture_output=True, text=True)
@@ -128,7 +117,7 @@ def test_garbled_patch_fails(tmp_path):
 # the bench on the patched schematic
 
 @pytest.fixture(scope="module")
-def changes(tmp_path_factory):
+def changes(tmp_path_factory, working_tree_copy):
     """Trip point of the skewed netlists less that of the plain ones, per cell."""
     missing = [tool for tool in TOOLS if shutil.which(tool) is None]
     assert not missing, f"missing tools: {', '.join(missing)}"
@@ -136,7 +125,7 @@ def changes(tmp_path_factory):
 
     root = tmp_path_factory.mktemp("skewed_latch")
     copy = root / "main"
-    tracked_copy(copy)
+    working_tree_copy(copy)
     build = subprocess.run(["make", "netlists"], cwd=copy, capture_output=True, text=True)
     (root / "make.log").write_text(build.stdout + build.stderr)
     assert build.returncode == 0, f"make netlists failed, see {root / 'make.log'}"
