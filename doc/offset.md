@@ -28,7 +28,7 @@ The search is a bisection of vin over -100 to +100 mV with 8 transients, and eac
 
 The reads are also kept at nine earlier times (0.2 to 2.0 ns). The figure is the straight-line zero between the two ends of the last bracket, taken at the latest read time at which both ends read less than 0.3 V with opposite signs and the slope between them is at least 10 V/V. Under those conditions the latch is regenerating but still linear, so the zero lies within a few tenths of a millivolt of the trip point. Otherwise the figure is the middle of the bracket, within 0.78 mV of the trip point. On the first floorplan the straight line applies in most runs. On the schematic, which regenerates about six times faster, it applies at the earlier read times.
 
-One run on both extracted netlists takes 1.3 to 1.6 core-seconds (doc/runtime.md).
+One run on both extracted netlists takes 1.4 to 1.8 core-seconds (doc/runtime.md).
 
 ## Checks of the bench
 

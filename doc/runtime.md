@@ -1,12 +1,38 @@
 # Run time
 
-CI must end within 60 minutes on a machine of 2 cores, and we plan the whole run for 45. The figures below were measured on this machine restricted to two cores with `taskset -c 0,1`, on 2026-12-22.
+CI must end within 60 minutes on a machine of 2 cores, and we plan the whole run for 45. The sign-off run is almost all of it, and within that the offset bench: 17 corners, each with 40 mismatch samples and one run without mismatch, is 697 runs of about 1.5 core-seconds.
 
-| run | wall time | command |
+## Benches
+
+One run of each bench, on one core (`taskset -c 6`), in a copy of the run folder that signoff writes, with the kit's .spiceinit and one ngspice thread. Measured on 2026-12-22 at commit 9685b4d, three runs each.
+
+| bench | run | core-seconds | runs in a sign-off |
+|---|---|---|---|
+| offset | both extracted netlists, tt, sample 1 | 1.44 to 1.50 | 697, and 17 more under the latch_nmos_longer fault once it is counted |
+| offset | both extracted netlists, ss_1v08_m55, sample 1 | 1.52 to 1.77 | (as above) |
+| match | `python3 -m ledger_pair.cap_match --figures build/extracted/lp_sa_deq.spice` | 0.16 to 0.19 | 1 |
+
+The offset bench must stay under 2 core-seconds a run. It runs 8 transients of 2.6 ns, of about 70 time points each, and ngspice takes about 0.4 s to read the models.
+
+## Whole runs on two cores
+
+Measured on this machine restricted to two cores with `taskset`, on 2026-12-22.
+
+| run | wall time | core time | command |
+|---|---|---|---|
+| whole CI, fresh clone, empty HOME, commit 9685b4d | 9 min 54 s | 18.3 min | `taskset -c 2,3 .ci/run` (pip install, tests, clean build, sign-off) |
+| of that, the tests | 39 s | | `make test` |
+| of that, the spec group of the sign-off | 518 s | | |
+| of that, the faults group | 30 s | | |
+| sign-off, whole, commit 4a01925 | 9 min 32 s | 18.2 min | `taskset -c 0,1 signoff run signoff/readpath.toml` after `make all` |
+
+## Runs behind the documents
+
+These are not part of CI, apart from the sweep at tt, which tests/test_offset_sweep.py runs on a fresh build.
+
+| run | wall time, one core | command |
 |---|---|---|
-| whole CI, fresh clone, empty HOME | 17 s | `.ci/run` (pip install, tests, clean build, sign-off) |
-| sign-off, whole | 10 s | `signoff run signoff/readpath.toml` after `make all` |
-| tests | 1.9 s | `make test` |
 | square-law fit and node capacitance, six runs | about 1 s | `make -C doc/runs/square_law` |
-
-No bench runs in the sign-off yet. Each bench gets its time of one run in this table when it is written, together with the core-minutes of a whole sign-off run.
+| offset search against a 1 mV sweep, tt | about 40 s | `make -C doc/runs/offset_sweep` |
+| the same at ss, 1.08 V, -55 C, and the settled sweeps | about 40 s each | `make -C doc/runs/offset_sweep ss_m55 settled_tt settled_ss_m55` |
+| latch split behind a falling bitline, eight runs | about 41 s | `make -C doc/runs/latch_split` |
