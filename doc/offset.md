@@ -80,7 +80,7 @@ From the sign-off run of this tree (`signoff run signoff/readpath.toml`, signoff
 
 The mismatch sigma of 8.0 to 8.6 mV lies within the hand estimate of 7.2 to 12 mV (doc/sizing.md, section Offset sum). The DEQ gains only 10% over the conventional latch in sigma, where Table 1 of the reference suggested a larger gain from the latch NMOS. The skewed-latch check points the same way: a threshold step on mn1 moves lp_sa_deq by 0.86 of what it moves lp_sa_conv, where the hand estimate took 9/16. The sizing step will split the measured sigma by device pair.
 
-The systematic offset is the layout's. Both schematics give under 0.001 mV. On the extracted netlist lp_sa_deq sits 4.9 to 7.5 mV positive and lp_sa_conv 10.0 to 16.7 mV negative (`signoff sim signoff/readpath.toml offset --samples 0`), so the DEQ halves the drift of this floorplan. The total wiring of SO and SOB agrees within 0.4%, but the couplings do not:
+The systematic offset is the layout's. Both schematics give under 0.001 mV. On the extracted netlist lp_sa_deq sits 4.9 to 7.5 mV positive and lp_sa_conv 10.5 to 17.6 mV negative (`signoff sim signoff/readpath.toml offset --samples 0`), so the DEQ halves the drift of this floorplan. The total wiring of SO and SOB agrees within 0.4%, but the couplings do not:
 
 | coupling of SO | fF | its mirror, coupling of SOB | fF |
 |---|---|---|---|
