@@ -10,7 +10,7 @@ EXTRACTED := $(CELLS:%=$(ROOT)/build/extracted/%.spice)
 
 RUNS := search.tt sweep.tt settled.tt search.ss_m55 sweep.ss_m55 settled.ss_m55
 
-.PHONY: all ss_m55 settled_tt settled_ss_m55 $(RUNS)
+.PHONY: all ss_m55 settled_tt settled_ss_m55 draws.tt $(RUNS)
 
 all: search.tt sweep.tt
 	@$(PYTHON) compare.py $(RUN)/search.tt/ngspice.log $(RUN)/sweep.tt/ngspice.log
@@ -44,3 +44,18 @@ $(RUNS): $(EXTRACTED)
 	   echo '.include cells.spice'; cat $(DECK); } > $(RUN)/$@/run.sp
 	@cd $(RUN)/$@ && ngspice -b run.sp > ngspice.log 2>&1
 	@! grep -i '^error' $(RUN)/$@/ngspice.log
+
+# drawn delvto of mn1 and mp0 of both cells on the schematic netlists, seed 1;
+# the circuit is the bench's, up to its control block
+SCHEMATIC := $(CELLS:%=$(ROOT)/build/netlist/%.spice)
+
+draws.tt:
+	@cd $(ROOT) && $(MAKE) -s netlists
+	@rm -rf $(RUN)/$@ && mkdir -p $(RUN)/$@
+	@cp $(SPICEINIT) $(RUN)/$@/.spiceinit
+	@echo 'set num_threads=1' >> $(RUN)/$@/.spiceinit
+	@cat $(SCHEMATIC) > $(RUN)/$@/cells.spice
+	@{ cat tt.inc; echo '.include cells.spice'; sed '/^\.control/,$$d' $(ROOT)/benches/offset.sp; cat draws.control; } > $(RUN)/$@/run.sp
+	@cd $(RUN)/$@ && ngspice -b run.sp > ngspice.log 2>&1
+	@! grep -i '^error' $(RUN)/$@/ngspice.log
+	@grep '^delvto_' $(RUN)/$@/ngspice.log | sed 's/^/$@ /'

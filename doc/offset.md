@@ -43,7 +43,7 @@ One run on both extracted netlists takes 1.4 to 1.8 core-seconds (doc/runtime.md
 
 The kit's sg13_lv_nmos and sg13_lv_pmos subcircuits draw w, l, delvto and factuo with agauss for every instance, in the order in which ngspice expands the netlist. With both cells in one circuit, lp_sa_deq (first) and lp_sa_conv therefore share no draw at a seed, and their two offsets in one sample are independent. offset_gain compares two independent sets of 40.
 
-This was checked at seed 1 on the schematic netlists (76 instances) and the extracted ones (122), by printing the drawn delvto, factuo, w and l of every instance after an operating point, for example `@n.xdeq.xmn1.nsg13_lv_nmos[delvto]`. No value is shared. The delvto of mn1 is 0.385 mV in lp_sa_deq and -4.503 mV in lp_sa_conv. A run with the two instances swapped showed that a draw belongs to a place in the expanded netlist, not to a device. A device added to or removed from lp_sa_deq (as the deq_device_deleted fault does) changes every draw of lp_sa_conv, and so does a change of instance order.
+This was checked at seed 1 on the schematic netlists (76 instances) and the extracted ones (122), by printing the drawn delvto, factuo, w and l of every instance after an operating point, for example `@n.xdeq.xmn1.nsg13_lv_nmos[delvto]`, with scratch decks that are not kept. No value is shared. The committed run `make -C doc/runs/offset_sweep draws.tt` repeats it for mn1 and mp0 on the schematic: the delvto of mn1 is 0.385 mV in lp_sa_deq and -4.503 mV in lp_sa_conv. A run with the two instances swapped showed that a draw belongs to a place in the expanded netlist, not to a device. A device added to or removed from lp_sa_deq (as the deq_device_deleted fault does) changes every draw of lp_sa_conv, and so does a change of instance order.
 
 ## Results
 

@@ -45,3 +45,8 @@ From `make -C doc/runs/offset_sweep RUN=/tmp/osw search.tt sweep.tt settled.tt s
 The search lies within 0.5 mV of the sweep at both corners, well inside the 2 mV that the comparison allows, and within 0.5 mV of the settled sweep too.
 
 The latch regenerates slowly in the extracted netlists of the first floorplan. An earlier version of the bench read at 1.6 ns. At ss, 1.08 V, -55 C the read there still grew by only about 15 mV per mV of input, and its sign differed from the settled read at one input of each variant, which moved both flip points by 1 mV. With the read at 2.5 ns the sign of lp_sa_deq agrees with the settled read at every input at both corners, and that of lp_sa_conv at every input but one at ss, 1.08 V, -55 C, where the flip moves from -2.5 to -1.5 mV.
+
+## Mismatch draws
+
+`make -C doc/runs/offset_sweep draws.tt` runs the bench's circuit on the schematic netlists at tt, seed 1, with an operating point in place of the search, and prints the drawn threshold step of mn1 and mp0 in both cells. The two cells draw different numbers (mn1: 0.385 mV in lp_sa_deq, -4.503 mV in lp_sa_conv; mp0: 4.152 and 3.513 mV), because every instance draws its own in the order of the expanded netlist.
+
