@@ -19,21 +19,25 @@ SA_PORTS_ORDER = [port.name for port in SA_PORTS]
 # inner nets that carry a label in the layout
 PROBED_NETS = ["SO", "SOB", "SM", "SMB"]
 
-# matched pairs drawn as cross-quads: (device A, device B, sizing key)
-QUAD_PAIRS = [("mp0", "mp2", "latch_p"), ("mn1", "mn3", "latch_n"), ("mn4", "mn5", "footer")]
+# Each side of the latch is two diffusion strips of each type, placed as a
+# cross-quad: (strip, side, model)
+STRIPS = [
+    ("na1", "A", NMOS), ("na2", "A", NMOS), ("nb1", "B", NMOS), ("nb2", "B", NMOS),
+    ("pa1", "A", PMOS), ("pa2", "A", PMOS), ("pb1", "B", PMOS), ("pb2", "B", PMOS),
+]
 
-# dummy ends of each S-D-S unit: two units per device, two ends per unit
-DUMMY_ENDS = ("1l", "1r", "2l", "2r")
 
-
-def _dummies(device):
-    """Shorted end dummies of a cross-quad device, gate on its rail."""
-    rail = "VSS" if device.model == NMOS else "VDD"
-    return [
-        Device(f"{device.name}_d{end}", device.model, device.s, rail, device.s, device.b,
-               device.finger_w, device.l, 1, dummy=True)
-        for end in DUMMY_ENDS
-    ]
+def strip_dummies(size):
+    """Shorted dummies closing both ends of every strip, gate on the rail."""
+    dummies = []
+    for strip, _, model in STRIPS:
+        rail = "VSS" if model == NMOS else "VDD"
+        width, _, fingers = size["latch_n" if model == NMOS else "latch_p"]
+        length = size["footer" if model == NMOS else "header"][1]
+        for end in ("l", "r"):
+            dummies.append(Device(f"md_{strip}{end}", model, rail, rail, rail, rail, width / fingers, length,
+                                  dummy=True))
+    return dummies
 
 
 def sense_amp(name="lp_sa_deq", deq=True):
@@ -60,9 +64,7 @@ def sense_amp(name="lp_sa_deq", deq=True):
         Device("mpqb", PMOS, "QB", "SO", "VDD", "VDD", *size["inv_p"]),
         Device("mnqb", NMOS, "QB", "SO", "VSS", "VSS", *size["inv_n"]),
     ]
-    for first, second, _ in QUAD_PAIRS:
-        for device_name in (first, second):
-            devices += _dummies(next(d for d in devices if d.name == device_name))
+    devices += strip_dummies(size)
     return Cell(name, list(SA_PORTS), devices)
 
 
