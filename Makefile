@@ -8,7 +8,7 @@ SOURCES := $(wildcard ledger_pair/*.py)
 # the sources of this folder, also in a copy that signoff makes for a fault
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all schematics netlists layouts signoff check-guard-ring check-matching test clean
+.PHONY: all schematics netlists layouts pictures signoff check-guard-ring check-matching test clean
 
 all: schematics netlists layouts
 
@@ -33,9 +33,20 @@ build/mag/%.mag: $(SOURCES)
 	cd build/mag && rm -f $*.mag $*.gds && magic -dnull -noconsole -rcfile $(MAGICRC) $*.tcl > $*.magic.log 2>&1
 	@test -s $@ || { echo "magic wrote no $@, see build/mag/$*.magic.log"; exit 1; }
 
+# magic writes an empty GDS when it cannot read the kit's rc file
 build/gds/%.gds: build/mag/%.mag
 	@mkdir -p build/gds
+	@test -s build/mag/$*.gds || { echo "magic wrote no build/mag/$*.gds, see build/mag/$*.magic.log"; exit 1; }
 	cp build/mag/$*.gds $@
+
+# pictures of the layouts for the docs, committed with them
+KLAYOUT_LYP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+PICTURES := $(CELLS:%=doc/%.png)
+
+pictures: $(PICTURES)
+
+$(PICTURES): doc/%.png: build/gds/%.gds
+	$(PYTHON) -m ledger_pair.picture $* $< $@ --lyp $(KLAYOUT_LYP)
 
 signoff: all
 	signoff run signoff/readpath.toml
@@ -45,7 +56,7 @@ check-guard-ring: layouts netlists
 
 check-matching: all
 	signoff extract signoff/readpath.toml $(CELLS)
-	$(PYTHON) -m ledger_pair.cap_match build/extracted/lp_sa_deq.spice
+	for cell in $(CELLS); do $(PYTHON) -m ledger_pair.cap_match build/extracted/$$cell.spice || exit 1; done
 
 test:
 	$(PYTHON) -m pytest -q tests

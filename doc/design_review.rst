@@ -18,11 +18,11 @@ Plan review
      - state
    * - 1
      - The split-source latch pair cannot share diffusion, and matched nets need equal capacitance.
-     - The common-centroid primitive refuses a strip shared by two nets (tests/test_layout.py). Own rows cap_match_so and cap_match_sm of signoff/readpath.toml compare the extracted wiring, junction area and junction perimeter of SO with SOB and SM with SMB within 1%. In the first floorplan SO and SOB agree, but the NMOS junction area of SM is about 46% above that of SMB, so cap_match_sm is pending. The mirrored strip floorplan (step 3) adds the coupling comparison and offset_systematic.
-     - failing
+     - Each strip carries the nets of one side only, and the common-centroid primitive refuses a strip shared by two nets (tests/test_layout.py). The symmetry test (ledger_pair/cap_match.py, own rows cap_match_* of signoff/readpath.toml) compares junction area and perimeter, total wiring and every coupling of SO, SM, BL and Q against SOB, SMB, BLB and QB on the extracted netlists of both cells. All pass on the strip floorplan, worst at 0.77 of the bound (sign-off run of this tree, doc/lp_sa_deq.md).
+     - covered
    * - 2
      - The area row is likely out of reach.
-     - spec:area on every run. The first attempt came out at 681.0 um2 against 30 um2, recorded in its pending row. The strip floorplan of step 3 is the second attempt.
+     - spec:area on every run. The first attempt came out at 681.0 um2 and the strip floorplan at 116.48 um2, against 30 um2, both recorded in the pending row and in doc/lp_sa_deq.md, section Area attempts. The third attempt comes with the sizing of step 4.
      - failing
    * - 3
      - The energy row had no budget.
@@ -42,7 +42,7 @@ Plan review
      - covered
    * - 7
      - offset_total was one-sided and could miss the latch fault.
-     - offset_total is two-sided and offset_systematic is a locked row. The latch_nmos_longer fault (mn1 longer in both views) must fail offset_systematic in every sign-off run. While the first floorplan misses that row without the fault, the catch proves little, so the strip floorplan (step 3) checks it again.
+     - offset_total is two-sided and offset_systematic is a locked row. The latch_nmos_longer fault (mn1 longer in both views) fails offset_systematic at 13 of 17 corners on the strip floorplan, and the sign-off run counts the catch (doc/offset.md).
      - covered
    * - 8
      - The wake bench would have measured the wake-up glitch.
@@ -114,8 +114,8 @@ Third review: the strip floorplan, the timer's word load and the floors
      - open
    * - 19
      - The wiring budget did not fit the energy row.
-     - The wiring of SO and SM from the extracted netlist of the strip floorplan (step 3), and the sense bench's energy on it (step 4).
-     - open
+     - Own rows wiring_so, wiring_sob, wiring_sm and wiring_smb of both cells on the extracted netlist of the strip floorplan. SO carries 6.33 fF against 3 fF and SM 3.04 fF against 1.5 fF, with three recorded attempts in doc/lp_sa_deq.md and pending rows. The sense bench's energy on it comes in step 4.
+     - failing
    * - 20
      - The latch split lags more because mp4a hangs SM on SO.
      - The sizing budget R(mp1)(C(SO) + C(SM)) at most 25 ps at ss, 1.08 V, 125 C (step 4), compared once with the latch split of the split bench (step 6).
@@ -126,8 +126,8 @@ Third review: the strip floorplan, the timer's word load and the floors
      - open
    * - 22
      - An exact mirror image cannot be drawn.
-     - The mirrored strip floorplan with one balanced twist per pair, the symmetry test and offset_systematic (step 3).
-     - open
+     - The strip floorplan is drawn as a left half and its mirror, with one crossing per pair at the axis (tests/test_layout.py checks that all else is mirror-symmetric). The symmetry test passes on both cells, and offset_systematic is 0.58 to 0.82 mV at all 17 corners against 0.00 mV on the schematic (doc/offset.md).
+     - covered
 
 Cases of the second review
 --------------------------

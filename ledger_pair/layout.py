@@ -1,10 +1,4 @@
-"""Layout primitives and the Magic Tcl writer.
-
-Devices sit in rows of diffusion strips on a column grid. Every contact column
-and every gate gets its own Metal1 stub into the routing channel next to its
-row, where each net has one horizontal Metal2 track. Nets that reach more than
-one half-channel are joined by vertical Metal3 jumpers right of the devices.
-"""
+"""Layout primitives and the Magic Tcl writer."""
 
 import os
 import tempfile
@@ -13,17 +7,7 @@ from dataclasses import dataclass, field
 from . import rules as r
 from .circuit import NMOS
 
-# column grid, wide enough for a 0.21 um stub on every column with Via1 on any track
-PITCH = 96
-STUB_W = 42
-TRACK_PITCH = 84
 CONTACT_PITCH = r.Cnt_a + r.Cnt_b
-# Magic's Via1 and Via2 are drawn 5 nm wider on each side than the cut it writes
-VIA_DRAWN = r.V1_a + 2
-PAD = 60                     # poly landing pad around a gate contact
-PAD_OFFSET = 20              # pad edge to Activ edge, above Gat_d
-TRACK_CLEAR = 150            # Activ edge to the first track centre
-STRIP_GAP_COLUMNS = 2        # columns from the last column of a strip to the first of the next
 
 
 class LayoutError(ValueError):
@@ -186,107 +170,6 @@ def footer(device, partner=None):
     if partner is None:
         return [[finger_row(device)]]
     return common_centroid_pair(device, partner)
-
-
-@dataclass
-class Row:
-    """Strips side by side; the channel lies below (facing -1) or above (+1)."""
-    strips: list
-    facing: int
-    edge: int = 0          # y of the Activ edge that faces the channel
-    x0: int = 0
-
-    def column_positions(self):
-        x = self.x0
-        placed = []
-        for strip in self.strips:
-            xs = []
-            for column in strip.columns:
-                xs.append(x)
-                x += PITCH
-            placed.append(xs)
-            x += (STRIP_GAP_COLUMNS - 1) * PITCH
-        return placed
-
-    def width(self):
-        return sum(len(strip.columns) for strip in self.strips) * PITCH + (len(self.strips) - 1) * (STRIP_GAP_COLUMNS - 1) * PITCH
-
-    def depth(self):
-        return max(strip.width for strip in self.strips)
-
-    def nets(self):
-        found = []
-        for strip in self.strips:
-            for column in strip.columns:
-                if column.net not in found:
-                    found.append(column.net)
-        return found
-
-
-def contact_ys(low, high):
-    """Contact bottoms in a diffusion column from low to high edge."""
-    space = high - low - 2 * r.Cnt_c
-    count = max(1, (space + r.Cnt_b) // CONTACT_PITCH)
-    used = count * r.Cnt_a + (count - 1) * r.Cnt_b
-    start = low + r.Cnt_c + (space - used) // 2
-    return [start + i * CONTACT_PITCH for i in range(count)]
-
-
-def paint_row(paint, row, track_y):
-    """Strips, gates and Metal1 stubs of a row, each stub ending on its net's track."""
-    diff = "pdiff" if row.strips[0].model != NMOS else "ndiff"
-    contact = "pdc" if diff == "pdiff" else "ndc"
-    half = STUB_W // 2
-    via_half = r.V1_a // 2 + 1
-    for strip, xs in zip(row.strips, row.column_positions()):
-        if row.facing < 0:
-            low, high = row.edge, row.edge + strip.width
-        else:
-            low, high = row.edge - strip.width, row.edge
-        paint.rect(diff, xs[0] - r.Cnt_a // 2 - r.Cnt_c, low, xs[-1] + r.Cnt_a // 2 + r.Cnt_c, high)
-        for column, x in zip(strip.columns, xs):
-            ty = track_y[column.net]
-            if column.kind == "c":
-                cys = contact_ys(low, high)
-                for cy in cys:
-                    paint.rect(contact, x - r.Cnt_a // 2, cy, x + r.Cnt_a // 2, cy + r.Cnt_a)
-                if row.facing < 0:
-                    top = cys[-1] + r.Cnt_a + r.M1_c1
-                    paint.rect("m1", x - half, ty - via_half - r.V1_c1, x + half, top)
-                else:
-                    bottom = cys[0] - r.M1_c1
-                    paint.rect("m1", x - half, bottom, x + half, ty + via_half + r.V1_c1)
-            else:
-                gl = strip.length // 2
-                glx = x - gl
-                ghx = x - gl + strip.length
-                # the pad covers a gate longer than itself, else the gate corners overhang Activ too little (Gat.c)
-                pad_x1, pad_x2 = min(x - PAD // 2, glx), max(x + PAD // 2, ghx)
-                if row.facing < 0:
-                    pad_low, pad_high = low - PAD_OFFSET - PAD, low - PAD_OFFSET
-                    paint.rect("poly", glx, pad_high - 1, ghx, high + r.Gat_c)
-                    paint.rect("poly", pad_x1, pad_low, pad_x2, pad_high)
-                    pcy = pad_low + (PAD - r.Cnt_a) // 2
-                    paint.rect("pc", x - r.Cnt_a // 2, pcy, x + r.Cnt_a // 2, pcy + r.Cnt_a)
-                    paint.rect("m1", x - half, ty - via_half - r.V1_c1, x + half, pcy + r.Cnt_a + r.M1_c1)
-                else:
-                    pad_low, pad_high = high + PAD_OFFSET, high + PAD_OFFSET + PAD
-                    paint.rect("poly", glx, low - r.Gat_c, ghx, pad_low + 1)
-                    paint.rect("poly", pad_x1, pad_low, pad_x2, pad_high)
-                    pcy = pad_low + (PAD - r.Cnt_a) // 2
-                    paint.rect("pc", x - r.Cnt_a // 2, pcy, x + r.Cnt_a // 2, pcy + r.Cnt_a)
-                    paint.rect("m1", x - half, pcy - r.M1_c1, x + half, ty + via_half + r.V1_c1)
-            paint.rect("via1", x - VIA_DRAWN // 2, ty - VIA_DRAWN // 2, x + VIA_DRAWN // 2, ty + VIA_DRAWN // 2)
-
-
-def via_stack(paint, x, y, top="m3"):
-    """Via1 and Via2 on one spot, from Metal1 up to Metal3."""
-    v = VIA_DRAWN
-    paint.rect("m1", x - v // 2 - r.V1_c1, y - v // 2 - r.V1_c1, x - v // 2 + v + r.V1_c1, y - v // 2 + v + r.V1_c1)
-    paint.rect("via1", x - v // 2, y - v // 2, x - v // 2 + v, y - v // 2 + v)
-    # Metal2 landing long enough for Mn.d
-    paint.rect("m2", x - 50, y - v // 2 - r.Mn_c1, x + 50, y - v // 2 + v + r.Mn_c1)
-    paint.rect("via2", x - v // 2, y - v // 2, x - v // 2 + v, y - v // 2 + v)
 
 
 def tap_strip(paint, kind, x1, y1, x2, y2):

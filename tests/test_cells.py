@@ -7,7 +7,6 @@ from ledger_pair import cells
 CELL = cells.get("lp_sa_deq")
 DEVICES = ["mp1", "mp3", "mp0", "mp2", "mn1", "mn3", "mn4", "mn5", "mp4a", "mp4b", "mph",
            "mpq", "mnq", "mpqb", "mnqb"]
-QUAD_DEVICES = ["mp0", "mp2", "mn1", "mn3", "mn4", "mn5"]
 RAILS = {"sg13_lv_nmos": "VSS", "sg13_lv_pmos": "VDD"}
 
 
@@ -47,17 +46,26 @@ def test_latch_sources_are_split():
     assert [device.name for device in CELL.devices if {device.d, device.s} == {"SM", "SMB"}] == []
 
 
-@pytest.mark.parametrize("name", QUAD_DEVICES)
-def test_cross_quad_device_has_four_shorted_dummies(name):
-    owner = CELL.device(name)
-    dummies = [device for device in CELL.devices if device.dummy and device.name.startswith(name + "_")]
-    assert len(dummies) == 4
+def test_every_strip_end_has_a_shorted_dummy_on_its_rail():
+    dummies = [device for device in CELL.devices if device.dummy]
+    assert sorted(device.name for device in dummies) == sorted(
+        f"md_{strip}{end}" for strip, _, _ in cells.STRIPS for end in "lr")
     for dummy in dummies:
-        assert (dummy.model, dummy.g, dummy.d, dummy.s) == (owner.model, RAILS[owner.model], owner.s, owner.s)
+        rail = RAILS[dummy.model]
+        assert (dummy.d, dummy.g, dummy.s, dummy.b) == (rail, rail, rail, rail)
 
 
-def test_every_dummy_belongs_to_a_cross_quad():
-    assert len([device for device in CELL.devices if device.dummy]) == 4 * len(QUAD_DEVICES)
+@pytest.mark.parametrize("model, latch, end", [("sg13_lv_nmos", "mn1", "mn4"), ("sg13_lv_pmos", "mp0", "mph")])
+def test_dummy_takes_the_strip_width_and_its_neighbour_length(model, latch, end):
+    dummy = next(device for device in CELL.devices if device.dummy and device.model == model)
+    assert dummy.w == pytest.approx(CELL.device(latch).finger_w)
+    assert dummy.l == CELL.device(end).l
+
+
+def test_header_has_two_fingers_in_each_pmos_strip():
+    strips = [strip for strip, _, model in cells.STRIPS if model == "sg13_lv_pmos"]
+    assert CELL.device("mph").ng == 2 * len(strips)
+    assert CELL.device("mph").finger_w == pytest.approx(CELL.device("mp0").finger_w)
 
 
 def test_ports_in_order():

@@ -139,7 +139,7 @@ def test_footer_of_a_pair_is_the_cross_quad():
 # finger row
 
 def test_finger_row_of_one_device():
-    strip = finger_row(CELL.device("mph"))
+    strip = finger_row(Device("mph", PMOS, "VV", "PD", "VDD", "VDD", 2.0, 0.13, 2))
     assert kinds(strip) == "cgcgc"
     assert all({left, right} == {"VV", "VDD"} for _, left, right in gate_sides(strip))
 
@@ -316,16 +316,49 @@ def test_tap_strip_too_narrow_for_a_contact_is_refused():
     assert any(rect[0] == "psc" for rect in paint.rects)
 
 
-def test_gate_pad_covers_a_gate_longer_than_itself():
-    long_gates = [replace(d, l=0.35) if d.name.startswith(("mn1", "mn3")) else d for d in CELL.devices]
-    paint = sa_layout.build(replace(CELL, devices=long_gates))
-    length = round(0.35 / rules.GRID_UM)
-    polys = [rect[1:] for rect in paint.rects if rect[0] == "poly"]
-    contacts = [rect[1:] for rect in paint.rects if rect[0] == "pc"]
-    pads = [box for box in polys if any(overlap(box, contact) == area(contact) for contact in contacts)]
-    assert max(box[2] - box[0] for box in pads) >= length
-    gate_polys = [box for box in polys if box[2] - box[0] == length]
-    assert gate_polys
-    for gate in gate_polys:
-        touching = [pad for pad in pads if overlap(pad, gate) > 0]
-        assert all(pad[0] <= gate[0] and pad[2] >= gate[2] for pad in touching)
+# strip floorplan
+
+def test_floorplan_is_mirror_symmetric_but_for_the_crossings():
+    paint = sa_layout.build(CELL)
+    crossing = Paint()
+    sa_layout.crossings(sa_layout.Pen(crossing))
+    rects = Counter(paint.rects) - Counter(crossing.rects)
+    mirrored = Counter((layer, -x2, y1, -x1, y2) for layer, x1, y1, x2, y2 in rects.elements())
+    assert rects == mirrored
+    assert crossing.rects and Counter(crossing.rects) != Counter(
+        (layer, -x2, y1, -x1, y2) for layer, x1, y1, x2, y2 in crossing.rects)
+
+
+def test_crossing_labels_swap_with_the_mirror():
+    paint = sa_layout.build(CELL)
+    labels = {(text, (x1 + x2) // 2) for text, _, x1, _, x2, _ in paint.labels}
+    for text, x in labels:
+        mate = sa_layout.MIRROR.get(text, text)
+        if x != 0 and text not in ("SAE", "VSS", "VDD", "PD"):
+            assert (mate, -x) in labels
+
+
+@pytest.mark.parametrize("name, quadrants", [("mn1", {(-1, 1), (1, -1)}), ("mn3", {(1, 1), (-1, -1)})])
+def test_latch_gate_takes_the_length_of_its_device(name, quadrants):
+    longer = [replace(d, l=0.31) if d.name == name else d for d in CELL.devices]
+    paint = sa_layout.build(replace(CELL, devices=longer))
+    length = rules.um(0.31)
+    found = {((x1 > 0) - (x1 < 0), (y1 > 0) - (y1 < 0)) for layer, x1, y1, x2, y2 in paint.rects
+             if layer == "poly" and x2 - x1 == length}
+    assert found == quadrants
+
+
+def test_floorplan_lines_give_rows_ring_and_wells():
+    paint = sa_layout.build(CELL)
+    lines = sa_layout.floorplan_lines(CELL, paint)
+    assert lines[0].startswith("lp_sa_deq: ") and lines[0].endswith(f"{sa_layout.area_um2(paint):.1f} um2")
+    assert sum("two strips" in line for line in lines) == 4
+    assert any(line.strip().startswith("ring:") for line in lines)
+    assert any(line.strip().startswith("well spacing:") for line in lines)
+
+
+def test_conventional_latch_has_no_deq_contact():
+    deq = sa_layout.build(CELL)
+    conv = sa_layout.build(cells.get("lp_sa_conv"))
+    pdc = lambda paint: sum(rect[0] == "pdc" for rect in paint.rects)
+    assert pdc(deq) - pdc(conv) == 2

@@ -15,7 +15,7 @@ Run the tests:
 
     make test
 
-`make` alone builds the views into build/ (xschem/, netlist/, mag/, gds/). `.ci/run` does all three steps on a fresh clone and prints the open items.
+`make` alone builds the views into build/ (xschem/, netlist/, mag/, gds/). `.ci/run` does all three steps on a fresh clone and prints the open items. `make layouts` prints the size of every row of the floorplan, and `make pictures` renders the layouts into doc/lp_sa_deq.png and doc/lp_sa_conv.png with KLayout's Python module.
 
 ## Tools
 
@@ -29,7 +29,7 @@ The machine must provide the IHP SG13G2 kit under `$PDK_ROOT`, Magic, xschem, ng
 | signoff/readpath.limits.toml | the specification: corners and rows (locked copy) |
 | signoff/pending | open items, each with its reason (narrowed from the locked list) |
 
-The benches are in benches/. benches/offset.sp finds the input offset of both amplifiers on one mismatch sample and runs at every corner, without mismatch and with 40 fixed seeds (doc/offset.md).
+The benches are in benches/. benches/offset.sp finds the input offset of both amplifiers on one mismatch sample and runs at every corner, without mismatch and with 40 fixed seeds (doc/offset.md). The symmetry test, `python3 -m ledger_pair.cap_match`, reads the extracted netlist of each cell and holds every mirrored pair of nets (SO and SOB, SM and SMB, BL and BLB, Q and QB) to each other in junctions, wiring and every coupling. signoff runs it as the benches match_deq and match_conv, and `make check-matching` runs it on both cells outside signoff.
 
 The faults are patches in tests/faults/ that signoff applies to a copy of the project. deq_device_deleted removes mp4a from the layout and must fail LVS. guard_ring_removed leaves out the p+ ring and must fail `make check-guard-ring`, our own KLayout check that every gate sits inside a closed, contacted and strapped p+ ring. latch_nmos_longer draws mn1 of lp_sa_deq 20% longer in both views and must fail offset_systematic.
 

@@ -47,59 +47,49 @@ This was checked at seed 1 on the schematic netlists (76 instances) and the extr
 
 ## Results
 
-From the sign-off run of this tree (`signoff run signoff/readpath.toml`, signoff 1.6c, 2026-12-22, build/signoff/readpath/spec/values.csv), on the extracted netlists of the first floorplan. The sigma and the mean plus and minus three sigma come from the same 40 seeds at each corner. Figures in mV.
+From the sign-off run of this tree (`signoff run signoff/readpath.toml`, signoff 1.6c, 2026-12-22, build/signoff/readpath/spec/values.csv), on the extracted netlists of the mirror-symmetric strip floorplan (doc/lp_sa_deq.md). The sigma and the mean plus and minus three sigma come from the same 40 seeds at each corner. Figures in mV.
 
 | corner | systematic | sigma | mean - 3 sigma | mean + 3 sigma | sigma, lp_sa_conv |
 |---|---|---|---|---|---|
-| tt | 5.9 | 8.3 | -18.0 | 32.1 | 9.6 |
-| ff_1v32_m55 | 7.5 | 8.4 | -16.5 | 33.8 | 9.4 |
-| fs_1v32_m55 | 7.1 | 8.4 | -16.9 | 33.3 | 9.4 |
-| sf_1v32_m55 | 6.3 | 8.5 | -18.1 | 32.9 | 9.2 |
-| ss_1v32_m55 | 5.9 | 8.6 | -18.8 | 33.0 | 9.2 |
-| ff_1v32_125 | 7.0 | 8.4 | -17.1 | 33.1 | 9.6 |
-| fs_1v32_125 | 6.1 | 8.4 | -18.0 | 32.2 | 9.6 |
-| sf_1v32_125 | 6.3 | 8.4 | -17.8 | 32.5 | 9.8 |
-| ss_1v32_125 | 5.8 | 8.4 | -18.4 | 32.0 | 9.8 |
-| ff_1v08_m55 | 6.5 | 8.3 | -17.2 | 32.6 | 9.3 |
-| fs_1v08_m55 | 5.9 | 8.4 | -18.0 | 32.5 | 9.4 |
-| sf_1v08_m55 | 7.2 | 8.3 | -16.5 | 33.5 | 9.2 |
-| ss_1v08_m55 | 6.2 | 8.5 | -18.1 | 33.0 | 9.1 |
-| ff_1v08_125 | 6.0 | 8.0 | -17.0 | 31.2 | 9.4 |
-| fs_1v08_125 | 5.5 | 8.1 | -17.7 | 30.9 | 9.4 |
-| sf_1v08_125 | 5.7 | 8.2 | -17.7 | 31.2 | 9.4 |
-| ss_1v08_125 | 4.9 | 8.2 | -18.7 | 30.7 | 9.4 |
+| tt | 0.70 | 6.7 | -19.0 | 21.0 | 10.0 |
+| ff_1v32_m55 | 0.79 | 6.9 | -19.5 | 21.6 | 10.0 |
+| fs_1v32_m55 | 0.78 | 6.7 | -19.2 | 21.2 | 10.0 |
+| sf_1v32_m55 | 0.77 | 6.8 | -19.3 | 21.3 | 9.8 |
+| ss_1v32_m55 | 0.75 | 6.7 | -19.0 | 21.0 | 9.7 |
+| ff_1v32_125 | 0.82 | 7.2 | -20.6 | 22.5 | 10.5 |
+| fs_1v32_125 | 0.82 | 7.1 | -20.2 | 22.2 | 10.3 |
+| sf_1v32_125 | 0.80 | 7.0 | -20.1 | 22.1 | 10.3 |
+| ss_1v32_125 | 0.79 | 6.8 | -19.4 | 21.3 | 10.0 |
+| ff_1v08_m55 | 0.61 | 6.5 | -18.6 | 20.4 | 9.8 |
+| fs_1v08_m55 | 0.60 | 6.5 | -18.6 | 20.4 | 9.7 |
+| sf_1v08_m55 | 0.58 | 6.5 | -18.5 | 20.5 | 9.4 |
+| ss_1v08_m55 | 0.59 | 6.6 | -18.7 | 20.8 | 9.4 |
+| ff_1v08_125 | 0.66 | 6.6 | -19.1 | 20.7 | 9.8 |
+| fs_1v08_125 | 0.66 | 6.6 | -18.9 | 20.6 | 9.7 |
+| sf_1v08_125 | 0.63 | 6.6 | -18.8 | 20.7 | 9.7 |
+| ss_1v08_125 | 0.62 | 6.4 | -18.3 | 20.1 | 9.5 |
 
 | row | limit | worst | state |
 |---|---|---|---|
-| offset_sigma | at most 15 mV | 8.6 mV at ss_1v32_m55 | met |
-| offset_sigma_floor (own) | at most 12 mV | 8.6 mV at ss_1v32_m55 | met |
-| offset_total | -45 to 45 mV | 33.8 mV at ff_1v32_m55 | met |
-| offset_systematic | -5 to 5 mV | 7.5 mV at ff_1v32_m55, met only at ss_1v08_125 (4.9 mV) | missed, pending |
-| conv_offset_sigma (stretch) | none | 9.6 mV at tt, 9.8 mV at most | measured |
-| goal offset_gain | none | 1.11 (9.58 / 8.62 mV, as signoff takes the two rows) | computed |
+| offset_sigma | at most 15 mV | 7.2 mV at ff_1v32_125 | met |
+| offset_sigma_floor (own) | at most 12 mV | 7.2 mV at ff_1v32_125 | met |
+| offset_total | -45 to 45 mV | 22.5 mV at ff_1v32_125 | met |
+| offset_systematic | -5 to 5 mV | 0.82 mV at ff_1v32_125, 0.70 mV at tt | met |
+| conv_offset_sigma (stretch) | none | 10.0 mV at tt, 10.5 mV at most | measured |
+| goal offset_gain | none | 1.39 (9.99 / 7.19 mV, as signoff takes the two rows) | computed |
 
-The mismatch sigma of 8.0 to 8.6 mV lies within the hand estimate of 7.2 to 12 mV (doc/sizing.md, section Offset sum). The DEQ gains only 10% over the conventional latch in sigma, where Table 1 of the reference suggested a larger gain from the latch NMOS. The skewed-latch check points the same way: a threshold step on mn1 moves lp_sa_deq by 0.86 of what it moves lp_sa_conv, where the hand estimate took 9/16. The sizing step will split the measured sigma by device pair.
+The mismatch sigma of 6.4 to 7.2 mV lies at and just under the bottom of the hand estimate of 7.2 to 12 mV (doc/sizing.md, section Offset sum), and it fell from 8.0 to 8.6 mV on the first floorplan. The strip floorplan cut the wiring of SO from 51.7 to 6.3 fF, which speeds up the latch, and the header grew from 2.0 to 2.4 um. The DEQ gains 39% over the conventional latch in sigma. The skewed-latch check (tests/test_skewed_latch.py) still gives lp_sa_deq 0.86 of the threshold step of lp_sa_conv on the schematic, where the hand estimate took 9/16. The sizing step will split the measured sigma by device pair.
 
-The systematic offset is the layout's. Both schematics give under 0.001 mV. On the extracted netlist lp_sa_deq sits 4.9 to 7.5 mV positive and lp_sa_conv 10.5 to 17.6 mV negative (`signoff sim signoff/readpath.toml offset --samples 0`), so the DEQ halves the drift of this floorplan. The total wiring of SO and SOB agrees within 0.4%, but the couplings do not:
-
-| coupling of SO | fF | its mirror, coupling of SOB | fF |
-|---|---|---|---|
-| SO to VDD | 7.22 | SOB to VDD | 2.32 |
-| SO to VV | 1.31 | SOB to VV | 6.74 |
-| SO to SMB | 7.04 | SOB to SM | 5.66 |
-| SO to SOB | 26.2 | | |
-
-SM carries 25.7 fF of wiring, of which 5.7 fF couples to SOB, and only 0.58 fF to its own SO. Half of the wiring of SO couples to SOB, which also slows the latch about sixfold against the schematic (doc/runs/latch_split). The mirrored strip floorplan of the next step is judged by offset_systematic.
+The systematic offset is the layout's. Both schematics give under 0.001 mV. On the extracted netlist lp_sa_deq sits 0.58 to 0.82 mV positive and lp_sa_conv 1.02 to 1.40 mV positive (`signoff sim signoff/readpath.toml offset --samples 0`), within our target of 1 mV at tt for lp_sa_deq. On the first floorplan they were 4.9 to 7.5 mV and -10.5 to -17.6 mV. There SO coupled 7.2 fF to VDD and its mirror SOB only 2.3 fF. The symmetry test now holds every coupling of each pair against its mirror within 1% or 0.02 fF (doc/lp_sa_deq.md), and what is left comes from the two crossings at the axis.
 
 ## The latch_nmos_longer fault
 
-The fault draws mn1 of lp_sa_deq 0.31 um long instead of 0.26 um, in both views (tests/faults/latch_nmos_longer.patch), and must fail offset_systematic. signoff does not count the catch yet, because the row already fails without the fault. The offset with no mismatch, with and without the patch (`signoff sim signoff/readpath.toml offset --samples 0`, and `--schematic`, on a patched copy):
+The fault draws mn1 of lp_sa_deq 0.31 um long instead of 0.26 um, in both views (tests/faults/latch_nmos_longer.patch), and must fail offset_systematic. The layout draws each strip's gates from the device list, so only the NMOS part of the latch gates in the two side A strips grows. The offset with no mismatch, with and without the patch (`signoff sim signoff/readpath.toml offset --samples 0`, and `--schematic`, on a patched copy), in mV:
 
 | corner | extracted | extracted, patched | schematic | schematic, patched |
 |---|---|---|---|---|
-| tt | 5.9 | 6.9 | 0.0 | -16.8 |
-| ss_1v08_m55 | 6.2 | 13.5 | 0.0 | -3.5 |
-| ff_1v32_125 | 7.0 | -2.1 | 0.0 | -38.2 |
+| tt | 0.70 | -8.75 | 0.00 | -19.9 |
+| ss_1v08_m55 | 0.59 | 2.54 | 0.00 | -5.2 |
+| ff_1v32_125 | 0.82 | -27.3 | 0.00 | -44.3 |
 
-On the schematic the longer mn1 moves the offset by -3.5 to -38 mV and fails the row at 16 of 17 corners. On the first floorplan the wiring sets the offset and hides most of the fault: the patched layout reads -2.1 to 13.6 mV and meets the row at 7 corners, all at 125 C, where the unpatched one meets it at one. The strip floorplan must check the catch again once it meets the row.
-
+On the strip floorplan the patched layout fails the row at 13 of 17 corners and meets it only at ss_1v32_m55 and at fs, sf and ss at 1.08 V and -55 C. The sign-off run counts the catch. Of the three corners in the table, the schematic too moves least at ss_1v08_m55. In the patched copy DRC fails Cnt.f, because the wider gates come 25 nm closer to the contacts than the strip's column pitch allows, which the extraction ignores.

@@ -4,13 +4,15 @@ CI must end within 60 minutes on a machine of 2 cores, and we plan the whole run
 
 ## Benches
 
-One run of each bench, on one core (`taskset -c 6`), in a copy of the run folder that signoff writes, with the kit's .spiceinit and one ngspice thread. Measured on 2026-12-22 at commit 9685b4d, three runs each.
+One run of each bench, on one core (`taskset -c 6`), in a copy of the run folder that signoff writes, with the kit's .spiceinit and one ngspice thread. Measured on 2026-12-22 on the strip floorplan (the tree after commit 623a030), three runs each.
 
 | bench | run | core-seconds | runs in a sign-off |
 |---|---|---|---|
-| offset | both extracted netlists, tt, sample 1 | 1.44 to 1.50 | 697, and 17 more under the latch_nmos_longer fault once it is counted |
-| offset | both extracted netlists, ss_1v08_m55, sample 1 | 1.52 to 1.77 | (as above) |
-| match | `python3 -m ledger_pair.cap_match --figures build/extracted/lp_sa_deq.spice` | 0.16 to 0.19 | 1 |
+| offset | both extracted netlists, tt, sample 1 | 1.17 to 1.24 | 697, and 17 more under the latch_nmos_longer fault |
+| offset | both extracted netlists, ss_1v08_m55, sample 1 | 1.19 to 1.26 | (as above) |
+| match_deq, match_conv | `python3 -m ledger_pair.cap_match --figures --cell lp_sa_deq build/extracted/lp_sa_deq.spice` | 0.11 to 0.12 | 1 each |
+
+On the first floorplan the same runs took 1.44 to 1.77 core-seconds.
 
 The offset bench must stay under 2 core-seconds a run. It runs 8 transients of 2.6 ns, of about 70 time points each, and ngspice takes about 0.4 s to read the models.
 
