@@ -1,12 +1,4 @@
-"""Mirror-symmetric strip floorplan of the sense amplifiers.
-
-Side A is drawn on the left and side B is its mirror image about the vertical
-axis. Each quarter holds one NMOS and one PMOS strip of one side, stacked like
-an inverter with the latch gates running through both. The lower half repeats
-the upper half flipped, with the sides swapped, so that the strips form a
-cross-quad. The nets of the two sides cross the axis in the centre pieces at
-the end of this file, which are the only drawing that is not mirrored.
-"""
+"""Mirror-symmetric strip floorplan of the sense amplifiers (doc/lp_sa_deq.md, section Floorplan)."""
 
 import argparse
 import os
@@ -306,14 +298,14 @@ def crossings(pen):
     # Upper half: SO on a track over the P strips, SOB on one over the N strips.
     # The lower half is the same flipped with the two swapped, and a Metal4
     # column on each side of the axis joins the two tracks of each net.
-    for flip, drain_net_track, gate_net_track in ((False, SO_TRACK, SOB_TRACK), (True, SO_TRACK, SOB_TRACK)):
+    for flip in (False, True):
         half = Pen(pen.paint, flip)
-        half.rect("m3", -DRAIN_X - 20, drain_net_track - 20, RISER_X + 20, drain_net_track + 20)
-        half.rect("m3", -DRAIN_X - 20, P_CONTACT, -DRAIN_X + 20, drain_net_track + 20)
-        half.rect("m3", RISER_X - 20, GAP_PAD, RISER_X + 20, drain_net_track + 20)
-        half.rect("m3", -RISER_X - 20, gate_net_track - 20, DRAIN_X + 20, gate_net_track + 20)
-        half.rect("m3", -RISER_X - 20, gate_net_track - 20, -RISER_X + 20, GAP_PAD)
-        half.rect("m3", DRAIN_X - 20, gate_net_track - 20, DRAIN_X + 20, P_CONTACT)
+        half.rect("m3", -DRAIN_X - 20, SO_TRACK - 20, RISER_X + 20, SO_TRACK + 20)
+        half.rect("m3", -DRAIN_X - 20, P_CONTACT, -DRAIN_X + 20, SO_TRACK + 20)
+        half.rect("m3", RISER_X - 20, GAP_PAD, RISER_X + 20, SO_TRACK + 20)
+        half.rect("m3", -RISER_X - 20, SOB_TRACK - 20, DRAIN_X + 20, SOB_TRACK + 20)
+        half.rect("m3", -RISER_X - 20, SOB_TRACK - 20, -RISER_X + 20, GAP_PAD)
+        half.rect("m3", DRAIN_X - 20, SOB_TRACK - 20, DRAIN_X + 20, P_CONTACT)
     upper, lower = pen, Pen(pen.paint, True)
     upper.via((3, 3), CROSS_X, SO_TRACK)
     lower.via((3, 3), CROSS_X, SOB_TRACK)

@@ -362,3 +362,25 @@ def test_conventional_latch_has_no_deq_contact():
     conv = sa_layout.build(cells.get("lp_sa_conv"))
     pdc = lambda paint: sum(rect[0] == "pdc" for rect in paint.rects)
     assert pdc(deq) - pdc(conv) == 2
+
+
+def contact_gate_gaps(cell):
+    """Smallest x gap from every NMOS contact to the poly beside it."""
+    paint = sa_layout.build(cell)
+    polys = [rect[1:] for rect in paint.rects if rect[0] == "poly"]
+    gaps = []
+    for x1, y1, x2, y2 in (rect[1:] for rect in paint.rects if rect[0] == "ndc"):
+        beside = [max(px1 - x2, x1 - px2) for px1, py1, px2, py2 in polys if py1 < y2 and y1 < py2]
+        gaps.append(min(beside))
+    return gaps
+
+
+def test_latch_gates_keep_their_distance_to_the_contacts():
+    assert min(contact_gate_gaps(CELL)) >= rules.Cnt_f
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the strip columns are placed for latch gates up to 0.26 um, "
+                                       "so a longer gate (as the latch_nmos_longer fault draws) breaks Cnt.f")
+def test_longer_latch_gate_keeps_its_distance_to_the_contacts():
+    longer = [replace(d, l=0.31) if d.name == "mn1" else d for d in CELL.devices]
+    assert min(contact_gate_gaps(replace(CELL, devices=longer))) >= rules.Cnt_f

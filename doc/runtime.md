@@ -22,6 +22,10 @@ Measured on this machine restricted to two cores with `taskset`, on 2026-12-22.
 
 | run | wall time | core time | command |
 |---|---|---|---|
+| whole CI, fresh clone, empty HOME, commit e319546 (strip floorplan) | 9 min 15 s | 17.1 min | `taskset -c 2,3 .ci/run` (pip install, tests, clean build, sign-off) |
+| of that, the tests | 28 s | | `make test` |
+| of that, the spec group of the sign-off | 491 s | | |
+| of that, the faults group | 29 s | | |
 | whole CI, fresh clone, empty HOME, commit 9685b4d | 9 min 54 s | 18.3 min | `taskset -c 2,3 .ci/run` (pip install, tests, clean build, sign-off) |
 | of that, the tests | 39 s | | `make test` |
 | of that, the spec group of the sign-off | 518 s | | |
