@@ -226,7 +226,8 @@ def pass_chain(pen, deq):
 
 def output_inverter(pen):
     """The inverter Q = not SOB left of the lower strips (pen flipped)."""
-    source, gate, drain, far_gate, far_source = -902, -953, -1004, -1055, -1106
+    source, drain, far_source = END_CONTACTS[:3]
+    gate, far_gate = END_GATES[:2]
     pen.rect("ndiff", drain - 30, N_LOW, source + 30, N_HIGH)
     pen.rect("pdiff", far_source - 30, END_P[0], source + 30, END_P[1])
     for x in (source, drain):
@@ -242,7 +243,7 @@ def output_inverter(pen):
     pen.contact("pc", pad_x, GAP_PAD)
     pen.rect("poly", gate - 13, GAP_PAD - 30, pad_x + 30, GAP_PAD + 30)
     pen.via((1, 2), pad_x, GAP_PAD, upright=True, through=(PAD_LONG, 50))
-    pen.rect("m1", pad_x - PAD_SHORT, GAP_PAD - PAD_LONG, -870, GAP_PAD + PAD_LONG)
+    pen.rect("m1", pad_x - PAD_SHORT, GAP_PAD - PAD_LONG, source + 32, GAP_PAD + PAD_LONG)
     pen.rect("m3", pad_x - 20, GAP_PAD, pad_x + 20, END_CONTACT_Y + PAD_SHORT)
     pen.rect("m3", pad_x - PAD_SHORT, END_CONTACT_Y - PAD_SHORT, STRIP_X + PAD_LONG, END_CONTACT_Y + PAD_SHORT)
     pen.rect("m3", STRIP_X - PAD_LONG, P_CONTACT - PAD_SHORT, STRIP_X + PAD_LONG, END_CONTACT_Y)
