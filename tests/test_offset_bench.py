@@ -1,15 +1,13 @@
 """Tests of the trip-point search in the offset bench, run on stand-in cells."""
 
-import os
 import re
-import shutil
-import subprocess
-from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
 
-DECK = Path(__file__).parents[1] / "benches" / "offset.sp"
+import bench_run
+
+DECK = bench_run.BENCHES / "offset.sp"
 CASES = Path(__file__).resolve().parent / "cases" / "offset"
 DEQ = CASES / "lp_sa_deq.sp"
 CONV = CASES / "lp_sa_conv.sp"
@@ -21,59 +19,16 @@ DEQ_LINEAR = CASES / "lp_sa_deq_linear.sp"
 # the last bracket is 1.5625 mV wide, and the stand-ins switch over 0.1 mV
 TOLERANCE_MV = 1.6
 RUNS = 8
-CELLS = ("lp_sa_deq", "lp_sa_conv")
 
 
-@dataclass
-class Result:
-    code: int
-    log: str
-
+class Result(bench_run.Result):
     def runs(self):
         return [int(number) for number in re.findall(r"^offset: run (\d+) ", self.log, re.M)]
 
-    def figures(self, name):
-        return [float(value) for value in re.findall(rf"^{name} = (\S+)\s*$", self.log, re.M)]
-
-
-def deck_body():
-    """The deck after its title line, less any own copy of the two cells."""
-    kept = []
-    in_copy = False
-    for line in DECK.read_text().splitlines()[1:]:
-        words = line.lower().split()
-        if words[:1] == [".subckt"] and len(words) > 1 and words[1] in CELLS:
-            in_copy = True
-        if not in_copy:
-            kept.append(line)
-        elif words[:1] == [".ends"]:
-            in_copy = False
-    return "\n".join(kept) + "\n"
-
 
 def run_bench(run_dir, cells, parameters, cload="10f"):
-    """Assemble a run the way signoff does, header then cells then deck, and run it."""
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        pytest.fail("ngspice is not on PATH, so the offset bench cannot run")
-
-    run_dir.mkdir(parents=True, exist_ok=True)
-    (run_dir / ".spiceinit").write_text("set num_threads=1\n")
-    lines = ["* offset bench on stand-in cells", ".param vdd=1.2", f".param cload={cload}"]
-    lines += [f".param {name}={value}" for name, value in parameters.items()]
-    text = "\n".join(lines) + "\n"
-    for cell in cells:
-        text += cell.read_text() if isinstance(cell, Path) else cell
-    text += deck_body()
-    (run_dir / "offset.sp").write_text(text)
-
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-    completed = subprocess.run(
-        [ngspice, "-b", "offset.sp"], cwd=run_dir, env=environment,
-        stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-    )
-    (run_dir / "offset.log").write_text(completed.stdout)
-    return Result(completed.returncode, completed.stdout)
+    result = bench_run.run_bench(DECK, run_dir, cells, {"cload": cload, **parameters})
+    return Result(result.code, result.log)
 
 
 def trips(deq_mv, conv_mv):
