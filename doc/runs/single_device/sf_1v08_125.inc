@@ -1,0 +1,6 @@
+* sf, 1.08 V, 125 C, no mismatch
+* the kit's .spiceinit puts the model folder on the sourcepath
+.lib cornerMOSlv.lib mos_sf
+.temp 125
+.param vdd=1.08
+.param cload=10f

@@ -1,0 +1,5 @@
+* tt, 1.2 V, 25 C
+* the kit's .spiceinit puts the model folder on the sourcepath
+.lib cornerMOSlv.lib mos_tt
+.temp 25
+.param vdd=1.2
