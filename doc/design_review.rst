@@ -26,12 +26,12 @@ Plan review
      - failing
    * - 3
      - The energy row had no budget.
-     - The energy budget of the sizing module against the sense bench at tt (step 4).
-     - open
+     - The sense bench (benches/sense.sp) draws 58.9 fJ a sense at tt on the extracted netlist against 50 fJ, and 55.9 fJ by hand from the node capacitance and the extracted wiring (doc/sense.md, sign-off run of this tree). Pending row readpath:spec:energy. The energy budget of the sizing module comes in step 4.
+     - failing
    * - 4
      - PD gating sat in the delay path.
-     - SAE drives the pass PMOS, footers and DEQ PMOS directly (tests/test_cells.py). The delay row at ss, 1.08 V, -55 C and 125 C comes with the sense bench (step 4).
-     - open
+     - SAE drives the pass PMOS, footers and DEQ PMOS directly (tests/test_cells.py). Without gating, the sense bench still gives 218.7 ps at ss, 1.08 V, -55 C and 224.3 ps at 125 C against 200 ps on the extracted netlist, most of it after the latch has decided (doc/sense.md). Pending row readpath:spec:delay, for the sizing of step 4.
+     - failing
    * - 5
      - The offset budget counted one mismatch term.
      - The offset bench (benches/offset.sp) draws every mismatch term of the kit on every device of both variants, 40 fixed seeds at all 17 corners, in every sign-off run. The sign-off run of this tree gives a sigma of 8.0 to 8.6 mV against the hand sum of 7.2 to 12 mV (doc/offset.md). The sizing module's term-by-term sum comes in step 4.
@@ -46,8 +46,8 @@ Plan review
      - covered
    * - 8
      - The wake bench would have measured the wake-up glitch.
-     - The wake bench with both polarities, outputs measured after SAE and a bench case that always resolves one way (step 4).
-     - open
+     - benches/wake.sp reads both polarities, takes an output only when it crosses VDD/2 after SAE with the other output below 10% of VDD, and takes the first grid time from which every later one reads right. tests/test_wake_bench.py runs it on stand-in cells: one that always resolves one way fails, one that reads wrong at a later grid time gives the time after it, and the glitch is never taken as a read. The sense bench reads its outputs the same way (tests/test_sense_bench.py).
+     - covered
    * - 9
      - The bitcell tile fails DRC alone.
      - lp_bitcell is never a signed-off cell. DRC and LVS of lp_column64 and lp_array16x2 (step 5).
@@ -114,7 +114,7 @@ Third review: the strip floorplan, the timer's word load and the floors
      - open
    * - 19
      - The wiring budget did not fit the energy row.
-     - Own rows wiring_so, wiring_sob, wiring_sm and wiring_smb of both cells on the extracted netlist of the strip floorplan. SO carries 6.33 fF against 3 fF and SM 3.04 fF against 1.5 fF, with three recorded attempts in doc/lp_sa_deq.md and pending rows. The sense bench's energy on it comes in step 4.
+     - Own rows wiring_so, wiring_sob, wiring_sm and wiring_smb of both cells on the extracted netlist of the strip floorplan. SO carries 6.33 fF against 3 fF and SM 3.04 fF against 1.5 fF, with three recorded attempts in doc/lp_sa_deq.md and pending rows. The sense bench draws 58.9 fJ a sense on it at tt, against 50 fJ (doc/sense.md).
      - failing
    * - 20
      - The latch split lags more because mp4a hangs SM on SO.

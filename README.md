@@ -29,7 +29,7 @@ The machine must provide the IHP SG13G2 kit under `$PDK_ROOT`, Magic, xschem, ng
 | signoff/readpath.limits.toml | the specification: corners and rows (locked copy) |
 | signoff/pending | open items, each with its reason (narrowed from the locked list) |
 
-The benches are in benches/. benches/offset.sp finds the input offset of both amplifiers on one mismatch sample and runs at every corner, without mismatch and with 40 fixed seeds (doc/offset.md). The symmetry test, `python3 -m ledger_pair.cap_match`, reads the extracted netlist of each cell and holds every mirrored pair of nets (SO and SOB, SM and SMB, BL and BLB, Q and QB) to each other in junctions, wiring and every coupling. signoff runs it as the benches match_deq and match_conv, and `make check-matching` runs it on both cells outside signoff.
+The benches are in benches/, and each holds both amplifiers in one run. benches/offset.sp finds the input offset on one mismatch sample and runs at every corner, without mismatch and with 40 fixed seeds (doc/offset.md). benches/sense.sp measures the delay from SAE to the output and the energy of one sense cycle, and benches/wake.sp the time from the power-down release to the first correct read, both at every corner (doc/sense.md). benches/leakage.sp reads the power-down leakage at ff and 125 C (doc/leakage.md). The symmetry test, `python3 -m ledger_pair.cap_match`, reads the extracted netlist of each cell and holds every mirrored pair of nets (SO and SOB, SM and SMB, BL and BLB, Q and QB) to each other in junctions, wiring and every coupling. signoff runs it as the benches match_deq and match_conv, and `make check-matching` runs it on both cells outside signoff.
 
 The faults are patches in tests/faults/ that signoff applies to a copy of the project. deq_device_deleted removes mp4a from the layout and must fail LVS. guard_ring_removed leaves out the p+ ring and must fail `make check-guard-ring`, our own KLayout check that every gate sits inside a closed, contacted and strapped p+ ring. latch_nmos_longer draws mn1 of lp_sa_deq 20% longer in both views and must fail offset_systematic.
 
@@ -39,6 +39,8 @@ The faults are patches in tests/faults/ that signoff applies to a copy of the pr
 |---|---|
 | doc/lp_sa_deq.md | the amplifier and the conventional latch, their ports, floorplan and sign-off results |
 | doc/offset.md | the offset bench, its sign convention, its checks and the offset of both amplifiers |
+| doc/sense.md | the sense and wake benches, the delay, energy and wake time of both amplifiers, and the cost of the DEQ |
+| doc/leakage.md | the leakage bench, the leakage paths in power-down and what each would cost to cut |
 | doc/sizing.md | the starting sizes and the hand calculation behind each |
 | doc/design_review.rst | each finding of the design review, and the test or run that covers it |
 | doc/runtime.md | time of each bench, of the sign-off run and of CI on two cores |

@@ -89,6 +89,10 @@ Whole `signoff run signoff/readpath.toml` on this tree (signoff 1.6c, 2026-12-22
 | extracted wiring, all nets | 29.98 fF | 28.82 fF |
 | symmetry test, worst ratio to the bound (SO, SM, BL, Q) | 0.57, 0.60, 0.02, 0.04 | 0.77, 0.60, 0.02, 0.04 |
 | offset_systematic, all 17 corners | 0.58 to 0.82 mV | (conv, no row) 1.02 to 1.40 mV |
+| delay, 16 of 17 corners (doc/sense.md) | 85.9 to 224.3 ps, none at ff_1v32_125 | (conv, stretch) 88.8 to 234.3 ps, none at ff_1v32_125 and sf_1v32_125 |
+| energy per sense at tt | 58.9 fJ | (conv, stretch) 54.6 fJ |
+| wake, 16 of 17 corners | 0.18 to 0.36 ns, none at ff_1v32_125 | (conv, stretch) 0.18 to 0.38 ns at 13 corners |
+| power-down leakage, ff 125 C (doc/leakage.md) | 103.8 and 118.1 nA | (conv, stretch) 97.9 and 111.8 nA |
 
 The systematic offset is 0.70 mV at tt against 0.00 mV on the schematic, within our target of 1 mV. doc/offset.md has the sigma and total rows.
 

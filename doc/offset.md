@@ -93,3 +93,22 @@ The fault draws mn1 of lp_sa_deq 0.31 um long instead of 0.26 um, in both views 
 | ff_1v32_125 | 0.82 | -27.3 | 0.00 | -44.3 |
 
 On the strip floorplan the patched layout fails the row at 13 of 17 corners and meets it only at ss_1v32_m55 and at fs, sf and ss at 1.08 V and -55 C. The sign-off run counts the catch. Of the three corners in the table, the schematic too moves least at ss_1v08_m55. In the patched copy DRC fails Cnt.f, because the wider gates come 25 nm closer to the contacts than the strip's column pitch allows, which the extraction ignores.
+
+## Single-device errors that no row catches
+
+The review draw of issue 13 (section "Review draw") made single devices of lp_sa_deq 20% longer, one at a time, in the extracted netlist of commit 363ec8e, with seed 20261222, no mismatch and at tt. Four left the systematic offset inside the 5 mV of offset_systematic, and the other eight moved it by 5.3 to 16.4 mV. That draw was made on commit 363ec8e and its figures are reported in the issue. It is not in this repository. Our figures come from `make -C doc/runs/single_device`, which repeats the four on the extracted netlist of this tree, whose layout is that of commit 363ec8e. It draws every finger of the device 20% longer in a copy of the netlist and runs this bench on the copy with no mismatch. The unchanged netlist gives 0.70 mV there (run reference.tt), the figure of the sign-off run. The figures of the other corners come from `make -C doc/runs/single_device -j2 every_corner`. Figures in mV, each with the name of its run.
+
+| device | role | 20% longer at tt, the issue's draw on 363ec8e | 20% longer at tt, our run | worst of the 17 corners, our run | should a row catch it |
+|---|---|---|---|---|---|
+| mp4a | DEQ PMOS, ties SM to SO while SAE is low | -2.7 | -2.72 (mp4a.tt) | -3.71 (mp4a.ff_1v32_125) | No. LVS catches it. |
+| mp4b | DEQ PMOS, ties SMB to SOB while SAE is low | 4.1 | 4.11 (mp4b.tt) | 5.34 (mp4b.ff_1v32_125) | No. LVS catches it, and offset_systematic fails at ff_1v32_125 and sf_1v32_125. |
+| mnq | output inverter NMOS, gate on SOB, pulls Q low | 4.3 | 4.28 (mnq.tt) | 5.38 (mnq.ff_1v32_125) | No. LVS catches it, and offset_systematic fails at ff_1v32_m55, ff_1v32_125 and fs_1v32_125. |
+| mnqb | output inverter NMOS, gate on SO, pulls QB low | -3.0 | -2.90 (mnqb.tt) | -3.74 (mnqb.ff_1v32_125) | No. LVS catches it. |
+
+At tt all four stay inside the row, as the draw found, and our figures agree with the draw within 0.1 mV. Each device moves the offset by about 3.5 mV from the 0.70 mV of the unchanged layout. The sign follows the side. A longer device on the SO side (mp4a, or mnqb with its gate on SO) moves the offset negative, and one on the SOB side moves it positive. A gate 0.5 um wide and 20% longer has 0.013 um2 more area. For mnq and mnqb that area hangs on a latch node as extra load, and it is the only way in which they reach the figure, because the bench reads V(SO) - V(SOB) and not the outputs. For mp4a the added gate lies between SO, SM and SAE, and for mp4b between SOB, SMB and SAE.
+
+Over the 17 corners the shift grows from about 2.6 mV at ss_1v08_m55 to about 4.5 mV at ff_1v32_125, and the layout's own positive offset adds to mp4b and mnq. So offset_systematic, which is judged at every corner, fails mp4b at two corners and mnq at three, all at 1.32 V, by 0.11 to 0.38 mV. That margin is about the accuracy of the bench's straight-line figure. A single transient at vin = +5 mV on each of the five, in a scratch deck that is not kept, read zero at 2.5 ns and at 9.9 ns, so their trip points do lie above the limit. The catch still depends on the sign of an offset that the layout gives by chance. mp4a and mnqb stay at least 1.26 mV inside the row at every corner. The title of this section thus holds at tt, and at every corner for mp4a and mnqb.
+
+A 20% error like these cannot reach the extracted netlist of a layout that passes LVS. The layout generator draws the pass and DEQ chain and the output inverter at each row end with a fixed 0.13 um gate, not from the device list as it draws the strips. A gate drawn longer in the layout alone differs from the schematic, and LVS compares the W and L of every device within 1%. This was checked in a scratch copy of this tree with the gate of mnq drawn 0.155 um long over its N diffusion only (0.156 um is off the 5 nm grid). There `signoff run signoff/readpath.toml --only lvs` failed lp_sa_deq with "Xmnq is sg13_lv_nmos W=0.5 L=0.13 in the schematic and W=0.5 L=0.155 in the layout" and passed lp_sa_conv. DRC failed as well, with two Cnt.f errors, because the end gates are drawn at the minimum space to their contacts. The sizing record cannot make one of these devices longer alone, because mp4a and mp4b share the entry deq, and mnq and mnqb share inv_n. Such a change reaches the schematic only. In a second scratch copy with both entries at 0.156 um, LVS failed all four devices in lp_sa_deq and mnq and mnqb in lp_sa_conv. One device longer in both views would need matching edits to the device list and to the layout generator. The symmetry test does not see these errors, because it compares wiring, couplings and junctions and not the size of a gate. On the four copies it prints the same figures as on the unchanged netlist (`make -C doc/runs/single_device symmetry`).
+
+We want each of the four caught, and LVS catches each, so none of them needs an offset row. A 20% longer device is a drawing error, which is the business of LVS, while the 5 mV of offset_systematic is the layout's budget for the asymmetry that LVS cannot see, such as wiring and the crossings. The read can also carry the effect. At most 4.6 mV added to the worst mean plus three sigma of 22.5 mV stays well inside the -45 to 45 mV of offset_total. To catch all four at every corner, offset_systematic would need a limit of about 2 mV (mp4a gives -2.03 mV in run mp4a.ss_1v08_m55). That would leave the layout only about 1 mV of room above its present 0.82 mV, less than the crossing drafts of the strip floorplan moved it (-4.4 and +3.6 mV, the lp_sa_deq document, section The crossing of each pair). We keep the row as it is. A longer mnq or mnqb also pulls Q or QB down more slowly, which this bench does not read.

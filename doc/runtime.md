@@ -1,6 +1,6 @@
 # Run time
 
-CI must end within 60 minutes on a machine of 2 cores, and we plan the whole run for 45. The sign-off run is almost all of it, and within that the offset bench: 17 corners, each with 40 mismatch samples and one run without mismatch, is 697 runs of about 1.5 core-seconds.
+CI must end within 60 minutes on a machine of 2 cores, and we plan the whole run for 45. The sign-off run is almost all of it. Within that the offset bench (17 corners, each with 40 mismatch samples and one run without mismatch) is 697 runs of about 1.2 core-seconds, and the wake bench 17 runs of about 16 core-seconds.
 
 ## Benches
 
@@ -11,10 +11,17 @@ One run of each bench, on one core (`taskset -c 6`), in a copy of the run folder
 | offset | both extracted netlists, tt, sample 1 | 1.17 to 1.24 | 697, and 17 more under the latch_nmos_longer fault |
 | offset | both extracted netlists, ss_1v08_m55, sample 1 | 1.19 to 1.26 | (as above) |
 | match_deq, match_conv | `python3 -m ledger_pair.cap_match --figures --cell lp_sa_deq build/extracted/lp_sa_deq.spice` | 0.11 to 0.12 | 1 each |
+| sense | both extracted netlists, tt | 3.1 to 3.3 | 17 |
+| sense | both extracted netlists, ss_1v08_125 | 3.1 to 4.6 | (as above) |
+| wake | both extracted netlists, tt | 15.3 to 17.3 | 17 |
+| wake | both extracted netlists, ss_1v08_125 | 16.6 to 17.5 | (as above) |
+| leakage | both extracted netlists, ff_1v32_125 and ff_1v08_125 | 0.33 to 0.41 | 2 |
 
 On the first floorplan the same runs took 1.44 to 1.77 core-seconds.
 
 The offset bench must stay under 2 core-seconds a run. It runs 8 transients of 2.6 ns, of about 70 time points each, and ngspice takes about 0.4 s to read the models.
+
+The sense, wake and leakage rows were measured on the tree of issue 13 (sense and wake with `taskset -c 6`, leakage as given in the leakage document). The sense bench runs one transient of 5 ns with four instances and a 5 ps step. The wake bench runs 20 transients of 0.6 to 2.5 ns, one for each SAE time of its grid, with four instances and a 10 ps step.
 
 ## Whole runs on two cores
 

@@ -1,0 +1,145 @@
+# Sense and wake benches
+
+Two benches measure how fast lp_sa_deq reads and what a read costs, with lp_sa_conv beside it in the same run. benches/sense.sp gives the delay from SAE to the output and the energy of one sense cycle. benches/wake.sp gives the time from the power-down release to the first correct read. signoff runs both on the extracted netlists of both cells at all 17 corners, with the locked rows' input of 100 mV (sense) or 90 mV (wake) and 10 fF on Q and on QB.
+
+A read of one means BL above BLB. SOB then falls, SO stays high and Q rises. A read of zero is the mirror image, with QB rising.
+
+## Sense bench
+
+Each variant is instantiated twice, once reading one and once reading zero, and each of the four instances has its own VDD, BL, BLB and SAE sources, so that every current belongs to one read. PD is low. Every instance runs two equal cycles of 2.5 ns, and the second one is measured. In lp_sa_conv, SM and SMB float while SAE is low, so they start the first cycle from the operating point (about 1.04 V at tt) but every later cycle from wherever the previous sense left them (0.85 V at tt). The second cycle is the one that a working amplifier repeats.
+
+| time in the cycle | event |
+|---|---|
+| 0 | BL and BLB at VDD, SAE low |
+| 50 to 100 ps | the falling bitline drops by vdiff |
+| 500 ps | SAE rises, 20 ps edge |
+| 1.52 ns | SAE falls, 20 ps edge |
+| 1.64 to 1.69 ns | the bitline is restored to VDD |
+| 2.5 ns | end of the cycle |
+
+The latch nodes follow the bitline through the pass PMOS for 400 ps before SAE, so the input is settled as in the offset bench. The latch split that a falling bitline leaves at SAE is the split bench's concern (design review, finding 13).
+
+### Figures
+
+| figure | lp_sa_conv | meaning |
+|---|---|---|
+| delay_ps | conv_delay_ps | SAE at VDD/2 to the expected output at VDD/2, the slower of the two reads |
+| energy_fj | conv_energy_fj | energy drawn from VDD, BL and BLB over the whole second cycle, the larger of the two reads |
+| sae_energy_fj | conv_sae_energy_fj | energy drawn from SAE from the start of its rising edge to the start of its falling edge, the larger of the two reads |
+| source_ps | conv_source_ps | SAE at VDD/2 to the losing side's latch source (SMB for a one) at VDD/2, slower read |
+| loser_ps | conv_loser_ps | SAE at VDD/2 to the losing latch node at VDD/2, slower read |
+| win_low_v | conv_win_low_v | lowest voltage of the winning latch node while SAE is high, slower read |
+| other_output_v | conv_other_output_v | the other output as the expected one crosses VDD/2, higher of the two reads |
+
+A read resolves when the expected output crosses VDD/2 after SAE has, and at the end of the SAE pulse it stands above 90% of VDD with the other output below 10%. The four latch nodes must also end the second cycle within 1 mV of where they started it, so that the energy covers the whole restore. A variant with a read that does not resolve prints no figure, and for lp_sa_deq the run then ends in an error. A resolved read counts for the delay only if the other output is below 10% of VDD as the expected one crosses VDD/2 (design review, finding 8). A variant with a read that does not count prints every figure but its delay, so the delay row fails at that corner while the other figures still show why.
+
+The SAE source gives back over the falling edge what it gave over the rising edge, which is why its energy is taken over the rising edge and the high phase only. It is the SAE driver's cost and goes into the datasheet as input capacitance (16.8 fJ at 1.2 V is 11.7 fF).
+
+### Results
+
+From the sign-off run of this tree (`signoff run signoff/readpath.toml`, signoff 1.6c, 2026-12-22), read from the run logs under build/signoff/readpath/spec/sense/ by `python3 doc/runs/tables/tables.py`. "none" marks a figure that the run did not print. The delay row is at most 200 ps.
+
+| corner | delay (ps) | lp_sa_conv delay (ps) | source at VDD/2 (ps) | losing node at VDD/2 (ps) | winning node low (V) | other output (V) | lp_sa_conv other output (V) |
+|---|---|---|---|---|---|---|---|
+| tt | 135.6 | 141.3 | 11.9 | 38.0 | 0.68 | 0.016 | 0.027 |
+| ff_1v32_m55 | 85.9 | 88.8 | 9.2 | 26.1 | 0.72 | 0.046 | 0.067 |
+| fs_1v32_m55 | 107.0 | 111.6 | 9.9 | 27.9 | 0.72 | 0.013 | 0.022 |
+| sf_1v32_m55 | 107.9 | 112.1 | 11.2 | 35.0 | 0.77 | 0.018 | 0.029 |
+| ss_1v32_m55 | 134.5 | 141.2 | 12.1 | 38.2 | 0.78 | 0.003 | 0.006 |
+| ff_1v32_125 | none | none | 10.7 | 33.4 | 0.68 | 0.148 | 0.193 |
+| fs_1v32_125 | 124.4 | 127.8 | 11.2 | 35.4 | 0.67 | 0.082 | 0.117 |
+| sf_1v32_125 | 120.5 | none | 12.5 | 42.7 | 0.74 | 0.097 | 0.134 |
+| ss_1v32_125 | 153.1 | 158.4 | 13.4 | 46.1 | 0.73 | 0.041 | 0.062 |
+| ff_1v08_m55 | 125.5 | 131.1 | 11.3 | 34.5 | 0.64 | 0.005 | 0.010 |
+| fs_1v08_m55 | 164.3 | 173.3 | 12.1 | 37.9 | 0.64 | 0.001 | 0.001 |
+| sf_1v08_m55 | 165.8 | 174.3 | 14.1 | 49.6 | 0.69 | 0.001 | 0.001 |
+| ss_1v08_m55 | 218.7 | 232.0 | 15.4 | 55.8 | 0.69 | 0.002 | 0.002 |
+| ff_1v08_125 | 131.6 | 135.0 | 12.5 | 41.4 | 0.59 | 0.068 | 0.096 |
+| fs_1v08_125 | 173.8 | 180.2 | 13.3 | 44.5 | 0.59 | 0.025 | 0.040 |
+| sf_1v08_125 | 168.2 | 174.0 | 15.3 | 55.9 | 0.64 | 0.034 | 0.051 |
+| ss_1v08_125 | 224.3 | 234.3 | 16.5 | 61.4 | 0.64 | 0.008 | 0.013 |
+
+The delay misses the row at ss, 1.08 V at both temperatures, by 19 and 24 ps, and meets it at the 14 other corners that give a figure. At ff, 1.32 V, 125 C the read resolves in about 98 ps, but the other output has risen to 0.148 V (11% of VDD) when the expected one crosses VDD/2, so no delay is counted there. lp_sa_conv also loses its figure at sf, 1.32 V, 125 C (0.134 V against 0.132 V).
+
+The figures show where the time goes. The losing latch source crosses VDD/2 10 to 17 ps after SAE and the losing latch node 26 to 61 ps after it, so the latch has decided well within the first third of the delay. The rest is the output inverter waiting for the losing node to fall far enough, while the winning node sags to 0.59 to 0.78 V before the latch PMOS pull it back. That sag is also what lifts the other output. The winning node drives the other inverter, whose PMOS turns on as its gate falls more than a threshold below VDD, and at ff and 125 C the PMOS is strong enough to lift the other output past 10% of VDD before the expected output reaches VDD/2. Both effects point the sizing of the next issue at the latch PMOS and at the inverter threshold (the section "Where the delay and the energy go" of the read-path plan).
+
+### Energy and the cost of the DEQ
+
+The energy row is at most 50 fJ at tt. The sense bench gives 58.9 fJ for lp_sa_deq and 54.6 fJ for lp_sa_conv, so the row is missed by 18%. The Sizing of lp_sa_deq document (section Energy) estimated 38 fJ of node capacitance with the end dummies off SM, as the strip floorplan draws them, before wiring. Each fF on SO costs 1.44 fJ a sense and each fF on SM and SMB twice that share between them, so the extracted wiring of 6.33 fF on SO and 3.04 and 3.06 fF on SM and SMB adds 1.44 x (6.33 + 3.04 + 3.06) = 17.9 fJ, for 55.9 fJ by hand against 58.9 fJ from the bench.
+
+Offset, delay and energy of the two variants side by side, from the same sign-off run (offset sigma of 40 seeds, systematic offset with no mismatch, delay and energy of the sense bench; the energy row itself is set at tt only):
+
+| corner | variant | offset sigma (mV) | systematic offset (mV) | delay (ps) | energy (fJ) | SAE energy (fJ) |
+|---|---|---|---|---|---|---|
+| tt | lp_sa_deq | 6.67 | 0.70 | 135.6 | 58.9 | 16.8 |
+| tt | lp_sa_conv | 9.99 | 1.24 | 141.3 | 54.6 | 14.3 |
+| ss_1v08_m55 | lp_sa_deq | 6.59 | 0.59 | 218.7 | 45.4 | 13.2 |
+| ss_1v08_m55 | lp_sa_conv | 9.45 | 1.02 | 232.0 | 40.7 | 10.8 |
+| ss_1v08_125 | lp_sa_deq | 6.41 | 0.62 | 224.3 | 47.6 | 13.3 |
+| ss_1v08_125 | lp_sa_conv | 9.54 | 1.08 | 234.3 | 43.9 | 11.2 |
+| ff_1v32_m55 | lp_sa_deq | 6.85 | 0.79 | 85.9 | 73.5 | 21.0 |
+| ff_1v32_m55 | lp_sa_conv | 9.99 | 1.37 | 88.8 | 68.9 | 18.0 |
+
+The DEQ costs 4.3 fJ a sense at tt (8%) and 2.5 fJ (17%) more on SAE, and it buys a third less offset sigma, about half the systematic offset and a read that is 3 to 6% faster. The extra energy is the swing of SM and SMB. The DEQ PMOS pull them back up to SO and SOB after every sense, while in lp_sa_conv they recover only to about 0.85 V at tt before the next sense (the start of the measured cycle in the bench's log). Two nodes of about 6 fF each that swing 0.35 V further at 1.2 V make about 5 fJ.
+
+### Checks of the bench
+
+| check | what it shows | where |
+|---|---|---|
+| stand-in cells | The deck takes the slower read and the larger energy in both orders, for each variant apart. It refuses a read the wrong way, a read that never resolves, a missing inner node, a latch node that does not return and a missing cell. A read whose other output stands above 10% gives every figure but the delay. A resistor of known value inside a stand-in gives the energy that V^2 t / R predicts. | tests/test_sense_bench.py |
+| second reading | At tt the read of one on lp_sa_deq is read again from the waveforms that ngspice writes in the same run, by our own Python. Delay 135.558 ps both ways, energy 58.91 fJ from the bench and 59.07 fJ from the waveforms (0.28% apart, limit 2%). | `make -C doc/runs/sense_second`, tests/test_sense_second.py |
+| time step | The same run with a 1 ps step instead of 5 ps gives 135.68 ps and 59.05 fJ (135.56 ps and 58.91 fJ at 5 ps). | `make -C doc/runs/sense_second fine` |
+| hand estimate | 55.9 fJ by hand against 58.9 fJ, as above. | Energy and the cost of the DEQ |
+
+## Wake bench
+
+PD starts high with VV, SO, SOB, SM and SMB held at 0 V by .ic, so the operating point is a cell that has been off long enough for every inner node to discharge. The bitlines sit at VDD and VDD - vdiff, and PD falls at time zero with a 20 ps edge. SAE then rises once, at one time of a fixed grid, and each grid time is one transient that runs to 0.52 ns after SAE. Both variants and both polarities are in every transient, four instances on one SAE.
+
+| grid | times after the release |
+|---|---|
+| 50 ps steps | 0.05 to 0.5 ns |
+| 100 ps steps | 0.6 to 1.0 ns |
+| 200 ps steps | 1.2 to 2.0 ns |
+
+That is 20 transients a run. At release both latch nodes are at 0 V, so both output inverters drive Q and QB high within about 0.1 ns, before the latch has read anything. That wake-up glitch is never taken as a read. A grid time reads right when, for both polarities, the expected output crosses VDD/2 after SAE has, the other output is below 10% of VDD at that moment, and 0.5 ns after SAE the expected output is above 90% of VDD and the other below 10%. The first correct read is the earliest grid time from which every later grid time reads right too, so an amplifier that reads right early and wrong later gets the time after its last wrong read. wake.first_read_ns runs from PD at VDD/2 to the later of the two expected outputs at VDD/2 at that grid time, and the row is at most 2 ns. The bench also prints the grid time itself (sae_ns) and the time from the release to VV at 90% of VDD (vv_ps), both for each variant. A variant with no grid time that reads right prints no figure, and for lp_sa_deq the run then ends in an error.
+
+### Results
+
+From the same sign-off run, read by the same script from build/signoff/readpath/spec/wake/:
+
+| corner | wake (ns) | first SAE (ns) | VV at 90% (ps) | lp_sa_conv wake (ns) | lp_sa_conv first SAE (ns) |
+|---|---|---|---|---|---|
+| tt | 0.279 | 0.15 | 25.8 | 0.285 | 0.15 |
+| ff_1v32_m55 | 0.184 | 0.10 | 17.0 | 0.187 | 0.10 |
+| fs_1v32_m55 | 0.198 | 0.10 | 23.2 | 0.201 | 0.10 |
+| sf_1v32_m55 | 0.196 | 0.10 | 19.9 | 0.202 | 0.10 |
+| ss_1v32_m55 | 0.280 | 0.15 | 24.5 | 0.205 | 0.10 |
+| ff_1v32_125 | none | none | none | none | none |
+| fs_1v32_125 | 0.274 | 0.15 | 25.3 | none | none |
+| sf_1v32_125 | 0.269 | 0.15 | 21.9 | none | none |
+| ss_1v32_125 | 0.293 | 0.15 | 28.8 | 0.298 | 0.15 |
+| ff_1v08_m55 | 0.266 | 0.15 | 23.9 | 0.182 | 0.10 |
+| fs_1v08_m55 | 0.264 | 0.15 | 33.8 | 0.272 | 0.15 |
+| sf_1v08_m55 | 0.261 | 0.15 | 27.3 | 0.278 | 0.15 |
+| ss_1v08_m55 | 0.344 | 0.20 | 38.5 | 0.367 | 0.20 |
+| ff_1v08_125 | 0.274 | 0.15 | 24.4 | none | none |
+| fs_1v08_125 | 0.280 | 0.15 | 34.8 | 0.286 | 0.15 |
+| sf_1v08_125 | 0.357 | 0.20 | 28.5 | 0.280 | 0.15 |
+| ss_1v08_125 | 0.364 | 0.20 | 40.1 | 0.378 | 0.20 |
+
+lp_sa_deq reads right from 0.10 to 0.20 ns after the release and gives its first correct output 0.18 to 0.36 ns after it, well inside 2 ns, at 16 corners. VV reaches 90% of VDD within 17 to 40 ps, so the wake time is the first grid time that reads right plus one sense delay. At ff, 1.32 V, 125 C no grid time reads right, for the reason that removes the delay there: the other output stands above 10% of VDD as the expected one crosses VDD/2. lp_sa_conv reads right at 0.15 ns at fs, 1.32 V, 125 C and at 0.15 and 0.20 ns at ff, 1.08 V, 125 C, but at no later grid time, and at no grid time at sf and ff, 1.32 V, 125 C. At the later times its other output stands above 10% of VDD as the expected one crosses VDD/2 (0.145 V with SAE at 2 ns at fs, 1.32 V, 125 C). Its SM and SMB float up behind the latch NMOS after the release, and we take that to be why the later reads lift the other output more. No run has separated that cause.
+
+### VV against a hand estimate
+
+The header charges VV from 0 V. By hand, t90 = ln(10) R C, with C the capacitance of VV in the extracted netlist and R the header's switching resistance, 3/4 VDD over its saturation current. At tt the netlist gives 4.31 fF of wiring on VV and 1.00 um2 and 11.4 um of p+ junction, 1.23 fF at zero bias from the kit's cjorbot and cjorsti, 5.54 fF in all. A DC run of the header (2.4 um / 0.13 um, eight fingers, Vgs = Vds = -1.2 V) gives 515 uA, so R = 1.75 kOhm and t90 = 22.3 ps, against 25.8 ps from the wake bench, a ratio of 1.16 (`make -C doc/runs/wake_vv`, 2026-12-22). The header's triode on-resistance (0.83 kOhm, Sizing of lp_sa_deq, section Square-law parameters) would give half of that, because the header spends most of the swing in saturation. tests/test_wake_vv_hand.py holds the script's reading of the netlist and the kit's parameters, and its factor-of-2 limit on either side.
+
+### Checks of the bench
+
+| check | what it shows | where |
+|---|---|---|
+| stand-in cells | A cell that reads right from a ready time on gives the first grid time at or after it, at two ready times. A cell whose output always resolves one way fails, and so does one that reads wrong at the last grid time. One that reads wrong at one grid time and right before and after it gives the time after the wrong one. The wake-up glitch is never taken as a read, and a missing cell fails. | tests/test_wake_bench.py |
+| hand estimate of VV | 22.3 ps by hand against 25.8 ps, as above | `make -C doc/runs/wake_vv` |
+
+## Run time
+
+One run of each bench on both extracted netlists, on one core, is in doc/runtime.md.
