@@ -61,11 +61,12 @@ Cqb_conv_zero qb_conv_zero 0 {cload}
 .control
 * A read resolves when the expected output crosses VDD/2 after SAE has, the
 * other output stays below VDD/2 until then, and at the end of the SAE pulse
-* the expected output is above 90% of VDD and the other below 10%. A variant with a read that does not resolve, or resolves the
-* wrong way, prints no figure, and for lp_sa_deq the run then ends in an
-* error. A resolved read counts for the delay only when the other output is
-* below 10% of VDD as the expected one crosses VDD/2, and a variant with a
-* read that does not count prints no delay.
+* the expected output is above 90% of VDD and the other below 10%. A variant
+* with a read that does not resolve, or resolves the wrong way, prints no
+* figure, and for lp_sa_deq the run then ends in an error. A resolved read
+* counts for the delay only when the other output is below 10% of VDD as the
+* expected one crosses VDD/2, and a variant with a read that does not count
+* prints no delay.
 * A measure that fails keeps the value none that is set before it.
 * Energy is drawn from VDD, BL and BLB over the whole second cycle, and the
 * four latch nodes must end it within 1 mV of where they started. SAE energy
@@ -165,11 +166,11 @@ while k <= 4
     echo sense: $read ends the SAE pulse with $output at $&out_end V and $other at $&other_end V
     let failed_$variant = 1
   end
-  if other_peak = none | other_peak > half
+  if other_peak > half
     echo sense: $read has $other up to $&other_peak V before $output crosses VDD/2
     let failed_$variant = 1
   end
-  if other_at_out = none | t_source = none | t_loser = none | win_low = none
+  if other_at_out = none | other_peak = none | t_source = none | t_loser = none | win_low = none
     echo sense: $read has no crossing of $source or $loser, or no level of $other or $winner, after SAE
     let failed_$variant = 1
   end

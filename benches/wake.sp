@@ -132,9 +132,9 @@ while point < points
   if out_conv_zero > out_conv_one
     let out_conv[point] = out_conv_zero
   end
-  let right_one = right_deq[point]
-  let right_zero = right_conv[point]
-  echo wake: SAE at $&fire s reads right_deq $&right_one and right_conv $&right_zero
+  let deq_right = right_deq[point]
+  let conv_right = right_conv[point]
+  echo wake: SAE at $&fire s reads right on lp_sa_deq $&deq_right and on lp_sa_conv $&conv_right
 
   * VV at 90% of VDD, from the last transient, where SAE fires latest
   if point = points - 1

@@ -1,17 +1,16 @@
 """Tests of the offset sweep against the bisection of the offset bench."""
 
-import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
+from conftest import run_logged
+
 REPO = Path(__file__).resolve().parent.parent
 RUNS = REPO / "doc" / "runs" / "offset_sweep"
 COMPARE = RUNS / "compare.py"
-TOOLS = ("git", "make", "ngspice", "xschem", "magic", "signoff")
 
 
 def search_log(deq="7.03125", conv="-0.78125"):
@@ -155,24 +154,9 @@ def test_missing_log_fails(tmp_path, missing):
 
 # whole run on a fresh build
 
-def run(command, cwd, log):
-    result = subprocess.run(command, cwd=cwd, capture_output=True, text=True)
-    log.write_text(result.stdout + result.stderr)
-    assert result.returncode == 0, f"{' '.join(command)} failed, see {log}"
-    return result.stdout
-
-
-def test_sweep_agrees_with_search_on_fresh_build(tmp_path, working_tree_copy):
-    missing = [tool for tool in TOOLS if shutil.which(tool) is None]
-    assert not missing, f"missing tools: {', '.join(missing)}"
-    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
-
-    copy = tmp_path / "main"
-    working_tree_copy(copy)
-    run(["make", "all"], copy, tmp_path / "make.log")
-    run(["signoff", "extract", "signoff/readpath.toml", "lp_sa_deq", "lp_sa_conv"], copy, tmp_path / "extract.log")
-    output = run(["make", "-s", "-C", "doc/runs/offset_sweep", f"RUN={tmp_path / 'run'}"], copy,
-                 tmp_path / "offset_sweep.log")
+def test_sweep_agrees_with_search_on_fresh_build(tmp_path, fresh_build):
+    output = run_logged(["make", "-s", "-C", "doc/runs/offset_sweep", f"RUN={tmp_path / 'run'}"], fresh_build,
+                        tmp_path / "offset_sweep.log")
 
     figures = dict(line.split(" = ") for line in output.splitlines() if " = " in line)
     assert sorted(figures) == sorted(f"{kind}_{variant}_mv" for kind in ("search", "sweep", "difference")

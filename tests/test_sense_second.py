@@ -1,17 +1,16 @@
 """Tests of the second reading of the sense bench's delay and energy."""
 
-import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
+from conftest import run_logged
+
 REPO = Path(__file__).resolve().parent.parent
 RUNS = REPO / "doc" / "runs" / "sense_second"
 COMPARE = RUNS / "compare.py"
-TOOLS = ("git", "make", "ngspice", "xschem", "magic", "signoff")
 NAMES = ["time", "v(sae_deq_one)", "v(q_deq_one)", "v(vdd_deq_one)", "i(vdd_deq_one)",
          "v(bl_deq_one)", "i(vbl_deq_one)", "v(blb_deq_one)", "i(vblb_deq_one)"]
 CYCLE = 2.5e-9
@@ -158,24 +157,9 @@ def test_missing_file_fails(tmp_path, missing):
 
 # whole run on a fresh build
 
-def run(command, cwd, log):
-    result = subprocess.run(command, cwd=cwd, capture_output=True, text=True)
-    log.write_text(result.stdout + result.stderr)
-    assert result.returncode == 0, f"{' '.join(command)} failed, see {log}"
-    return result.stdout
-
-
-def test_second_reading_agrees_on_fresh_build(tmp_path, working_tree_copy):
-    missing = [tool for tool in TOOLS if shutil.which(tool) is None]
-    assert not missing, f"missing tools: {', '.join(missing)}"
-    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set"
-
-    copy = tmp_path / "main"
-    working_tree_copy(copy)
-    run(["make", "all"], copy, tmp_path / "make.log")
-    run(["signoff", "extract", "signoff/readpath.toml", "lp_sa_deq", "lp_sa_conv"], copy, tmp_path / "extract.log")
-    output = run(["make", "-s", "-C", "doc/runs/sense_second", f"RUN={tmp_path / 'run'}"], copy,
-                 tmp_path / "sense_second.log")
+def test_second_reading_agrees_on_fresh_build(tmp_path, fresh_build):
+    output = run_logged(["make", "-s", "-C", "doc/runs/sense_second", f"RUN={tmp_path / 'run'}"], fresh_build,
+                        tmp_path / "sense_second.log")
 
     figures = {name: float(value) for name, value in (line.split(" = ") for line in output.splitlines())}
     assert abs(figures["delay_difference_percent"]) <= 2.0

@@ -16,11 +16,15 @@ class ReadError(Exception):
     pass
 
 
-def read_waves(path):
+def read_text(path, what):
     try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise ReadError(f"{path}: cannot read the waveforms ({error.strerror})") from None
+        return Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise ReadError(f"{path}: cannot read the {what} ({error})") from None
+
+
+def read_waves(path):
+    lines = read_text(path, "waveforms").splitlines()
     if not lines:
         raise ReadError(f"{path}: empty")
     names = lines[0].split()
@@ -46,10 +50,7 @@ def read_waves(path):
 
 def read_cycle(deck):
     """The cycle length from the bench's .param line."""
-    try:
-        text = Path(deck).read_text()
-    except OSError as error:
-        raise ReadError(f"{deck}: cannot read the deck ({error.strerror})") from None
+    text = read_text(deck, "deck")
     match = re.search(rf"^\.param\s.*\btcycle=({NUMBER})([fpnum]?)\b", text, re.M)
     if not match:
         raise ReadError(f"{deck}: no .param tcycle")
@@ -58,10 +59,7 @@ def read_cycle(deck):
 
 def read_bench(path):
     """Delay in s and supply energy in J that the bench printed for deq_one."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise ReadError(f"{path}: cannot read the log ({error.strerror})") from None
+    text = read_text(path, "log")
     found = re.findall(rf"^sense: deq_one delay ({NUMBER}) s .* and ({NUMBER}) J from the supplies ", text, re.M)
     if len(found) != 1:
         raise ReadError(f"{path}: {len(found)} lines of the deq_one read, expected 1")
