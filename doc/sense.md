@@ -31,7 +31,7 @@ The latch nodes follow the bitline through the pass PMOS for 400 ps before SAE, 
 | win_low_v | conv_win_low_v | lowest voltage of the winning latch node while SAE is high, slower read |
 | other_output_v | conv_other_output_v | the other output as the expected one crosses VDD/2, higher of the two reads |
 
-A read resolves when the expected output crosses VDD/2 after SAE has, and at the end of the SAE pulse it stands above 90% of VDD with the other output below 10%. The four latch nodes must also end the second cycle within 1 mV of where they started it, so that the energy covers the whole restore. A variant with a read that does not resolve prints no figure, and for lp_sa_deq the run then ends in an error. A resolved read counts for the delay only if the other output is below 10% of VDD as the expected one crosses VDD/2 (design review, finding 8). A variant with a read that does not count prints every figure but its delay, so the delay row fails at that corner while the other figures still show why.
+A read resolves when the expected output crosses VDD/2 after SAE has, the other output stays below VDD/2 until then, and at the end of the SAE pulse the expected output stands above 90% of VDD with the other output below 10%. The four latch nodes must also end the second cycle within 1 mV of where they started it, so that the energy covers the whole restore. A variant with a read that does not resolve prints no figure, and for lp_sa_deq the run then ends in an error. A resolved read counts for the delay only if the other output is below 10% of VDD as the expected one crosses VDD/2 (design review, finding 8). A variant with a read that does not count prints every figure but its delay, so the delay row fails at that corner while the other figures still show why.
 
 The SAE source gives back over the falling edge what it gave over the rising edge, which is why its energy is taken over the rising edge and the high phase only. It is the SAE driver's cost and goes into the datasheet as input capacitance (16.8 fJ at 1.2 V is 11.7 fF).
 
@@ -86,7 +86,7 @@ The DEQ costs 4.3 fJ a sense at tt (8%) and 2.5 fJ (17%) more on SAE, and it buy
 
 | check | what it shows | where |
 |---|---|---|
-| stand-in cells | The deck takes the slower read and the larger energy in both orders, for each variant apart. It refuses a read the wrong way, a read that never resolves, a missing inner node, a latch node that does not return and a missing cell. A read whose other output stands above 10% gives every figure but the delay. A resistor of known value inside a stand-in gives the energy that V^2 t / R predicts. | tests/test_sense_bench.py |
+| stand-in cells | The deck takes the slower read and the larger energy in both orders, for each variant apart. It refuses a read the wrong way, a read whose other output swings past VDD/2 before the expected one crosses, a read that never resolves, a missing inner node, a latch node that does not return and a missing cell. A read whose other output stands above 10% gives every figure but the delay. A resistor of known value inside a stand-in gives the energy that V^2 t / R predicts. | tests/test_sense_bench.py |
 | second reading | At tt the read of one on lp_sa_deq is read again from the waveforms that ngspice writes in the same run, by our own Python. Delay 135.558 ps both ways, energy 58.91 fJ from the bench and 59.07 fJ from the waveforms (0.28% apart, limit 2%). | `make -C doc/runs/sense_second`, tests/test_sense_second.py |
 | time step | The same run with a 1 ps step instead of 5 ps gives 135.68 ps and 59.05 fJ (135.56 ps and 58.91 fJ at 5 ps). | `make -C doc/runs/sense_second fine` |
 | hand estimate | 55.9 fJ by hand against 58.9 fJ, as above. | Energy and the cost of the DEQ |
@@ -101,7 +101,7 @@ PD starts high with VV, SO, SOB, SM and SMB held at 0 V by .ic, so the operating
 | 100 ps steps | 0.6 to 1.0 ns |
 | 200 ps steps | 1.2 to 2.0 ns |
 
-That is 20 transients a run. At release both latch nodes are at 0 V, so both output inverters drive Q and QB high within about 0.1 ns, before the latch has read anything. That wake-up glitch is never taken as a read. A grid time reads right when, for both polarities, the expected output crosses VDD/2 after SAE has, the other output is below 10% of VDD at that moment, and 0.5 ns after SAE the expected output is above 90% of VDD and the other below 10%. The first correct read is the earliest grid time from which every later grid time reads right too, so an amplifier that reads right early and wrong later gets the time after its last wrong read. wake.first_read_ns runs from PD at VDD/2 to the later of the two expected outputs at VDD/2 at that grid time, and the row is at most 2 ns. The bench also prints the grid time itself (sae_ns) and the time from the release to VV at 90% of VDD (vv_ps), both for each variant. A variant with no grid time that reads right prints no figure, and for lp_sa_deq the run then ends in an error.
+That is 20 transients a run. At release both latch nodes are at 0 V, so both output inverters drive Q and QB high within about 0.1 ns, before the latch has read anything. That wake-up glitch is never taken as a read. A grid time reads right when, for both polarities, the expected output crosses VDD/2 after SAE has, the other output stays below VDD/2 until then and is below 10% of VDD at that moment, and 0.5 ns after SAE the expected output is above 90% of VDD and the other below 10%. The first correct read is the earliest grid time from which every later grid time reads right too, so an amplifier that reads right early and wrong later gets the time after its last wrong read. wake.first_read_ns runs from PD at VDD/2 to the later of the two expected outputs at VDD/2 at that grid time, and the row is at most 2 ns. The bench also prints the grid time itself (sae_ns) and the time from the release to VV at 90% of VDD (vv_ps), both for each variant. A variant with no grid time that reads right prints no figure, and for lp_sa_deq the run then ends in an error.
 
 ### Results
 
@@ -137,7 +137,7 @@ The header charges VV from 0 V. By hand, t90 = ln(10) R C, with C the capacitanc
 
 | check | what it shows | where |
 |---|---|---|
-| stand-in cells | A cell that reads right from a ready time on gives the first grid time at or after it, at two ready times. A cell whose output always resolves one way fails, and so does one that reads wrong at the last grid time. One that reads wrong at one grid time and right before and after it gives the time after the wrong one. The wake-up glitch is never taken as a read, and a missing cell fails. | tests/test_wake_bench.py |
+| stand-in cells | A cell that reads right from a ready time on gives the first grid time at or after it, at two ready times. A cell whose output always resolves one way fails, and so does one that reads wrong at the last grid time. One that reads wrong at one grid time and right before and after it gives the time after the wrong one. A read whose other output swings past VDD/2 first does not count, the wake-up glitch is never taken as a read, and a missing cell fails. | tests/test_wake_bench.py |
 | hand estimate of VV | 22.3 ps by hand against 25.8 ps, as above | `make -C doc/runs/wake_vv` |
 
 ## Run time
