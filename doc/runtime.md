@@ -29,6 +29,10 @@ Measured on this machine restricted to two cores with `taskset`, on 2026-12-22.
 
 | run | wall time | core time | command |
 |---|---|---|---|
+| whole CI, fresh clone, empty HOME, commit 7295504 (sense, wake and leakage benches) | 12 min 14 s | 22.4 min | `taskset -c 2,3 .ci/run` (pip install, tests, clean build, sign-off) |
+| of that, the tests | 56 s | | `make test` |
+| of that, the spec group of the sign-off | 641 s | | |
+| of that, the faults group | 29 s | | |
 | whole CI, fresh clone, empty HOME, commit e319546 (strip floorplan) | 9 min 15 s | 17.1 min | `taskset -c 2,3 .ci/run` (pip install, tests, clean build, sign-off) |
 | of that, the tests | 28 s | | `make test` |
 | of that, the spec group of the sign-off | 491 s | | |
@@ -41,7 +45,7 @@ Measured on this machine restricted to two cores with `taskset`, on 2026-12-22.
 
 ## Runs behind the documents
 
-These are not part of CI, apart from the sweep at tt, which tests/test_offset_sweep.py runs on a fresh build.
+These are not part of CI, apart from the sweep at tt and the second reading of the sense bench, which tests/test_offset_sweep.py and tests/test_sense_second.py run on a fresh build.
 
 | run | wall time, one core | command |
 |---|---|---|
@@ -49,3 +53,7 @@ These are not part of CI, apart from the sweep at tt, which tests/test_offset_sw
 | offset search against a 1 mV sweep, tt | about 40 s | `make -C doc/runs/offset_sweep` |
 | the same at ss, 1.08 V, -55 C, and the settled sweeps | about 40 s each | `make -C doc/runs/offset_sweep ss_m55 settled_tt settled_ss_m55` |
 | latch split behind a falling bitline, eight runs | about 41 s | `make -C doc/runs/latch_split` |
+| second reading of the sense bench at tt, and the same run at a 1 ps step | about 4 s and 12 s | `make -C doc/runs/sense_second`, `make -C doc/runs/sense_second fine` |
+| VV against the hand estimate, with the wake bench at tt | about 19 s | `make -C doc/runs/wake_vv` |
+| leakage paths, hand sum and cuts | about 6 s | `make -C doc/runs/leakage` |
+| single-device errors at tt, and at all 17 corners | about 9 s, about 110 s | `make -C doc/runs/single_device`, `make -C doc/runs/single_device -j2 every_corner` |
