@@ -3,7 +3,7 @@ PYTHON ?= python3
 CELLS := lp_sa_deq lp_sa_conv
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-SOURCES := $(wildcard ledger_pair/*.py)
+SOURCES := $(wildcard ledger_pair/*.py) $(wildcard ledger_pair/data/*.toml)
 
 # the sources of this folder, also in a copy that signoff makes for a fault
 export PYTHONPATH := $(CURDIR)

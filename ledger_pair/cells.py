@@ -1,7 +1,11 @@
 """Cell netlists built from the sizing record."""
 
+import tomllib
+from pathlib import Path
+
 from .circuit import Cell, Device, NMOS, PMOS, Port
-from .sizing import START
+
+RECORDS = Path(__file__).parent / "data"
 
 SA_PORTS = [
     Port("BL", "inout"),
@@ -26,51 +30,85 @@ STRIPS = [
     ("pa1", "A", PMOS), ("pa2", "A", PMOS), ("pb1", "B", PMOS), ("pb2", "B", PMOS),
 ]
 
+# name: (model, drain, gate, source, bulk)
+SA_DEVICES = {
+    "mph": (PMOS, "VV", "PD", "VDD", "VDD"),
+    "mp1": (PMOS, "SO", "SAE", "BL", "VDD"),
+    "mp3": (PMOS, "SOB", "SAE", "BLB", "VDD"),
+    "mp0": (PMOS, "SO", "SOB", "VV", "VDD"),
+    "mp2": (PMOS, "SOB", "SO", "VV", "VDD"),
+    "mn1": (NMOS, "SO", "SOB", "SM", "VSS"),
+    "mn3": (NMOS, "SOB", "SO", "SMB", "VSS"),
+    "mn4": (NMOS, "SM", "SAE", "VSS", "VSS"),
+    "mn5": (NMOS, "SMB", "SAE", "VSS", "VSS"),
+    "mp4a": (PMOS, "SM", "SAE", "SO", "VDD"),
+    "mp4b": (PMOS, "SMB", "SAE", "SOB", "VDD"),
+    "mpq": (PMOS, "Q", "SOB", "VDD", "VDD"),
+    "mnq": (NMOS, "Q", "SOB", "VSS", "VSS"),
+    "mpqb": (PMOS, "QB", "SO", "VDD", "VDD"),
+    "mnqb": (NMOS, "QB", "SO", "VSS", "VSS"),
+}
+DEQ_DEVICES = ("mp4a", "mp4b")
 
-def strip_dummies(size):
+
+class RecordError(ValueError):
+    pass
+
+
+def read_record(path):
+    """Device sizes of one cell's sizing record: name -> (w total um, l um, fingers)."""
+    path = Path(path)
+    try:
+        record = tomllib.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise RecordError(f"sizing record {path}: {error}") from None
+    devices = record.get("devices")
+    if not isinstance(devices, dict) or not devices:
+        raise RecordError(f"sizing record {path}: no [devices] table")
+    sizes = {}
+    for name, size in devices.items():
+        if not (isinstance(size, dict) and set(size) == {"w", "l", "ng"}
+                and all(isinstance(size[key], (int, float)) and not isinstance(size[key], bool) for key in size)
+                and isinstance(size["ng"], int)):
+            raise RecordError(f"sizing record {path}: device {name} needs numbers w, l and an integer ng, got {size}")
+        sizes[name] = (float(size["w"]), float(size["l"]), size["ng"])
+    return sizes
+
+
+def strip_dummies(devices):
     """Shorted dummies closing both ends of every strip, gate on the rail."""
     dummies = []
-    for strip, _, model in STRIPS:
+    for strip, side, model in STRIPS:
         rail = "VSS" if model == NMOS else "VDD"
-        width, _, fingers = size["latch_n" if model == NMOS else "latch_p"]
-        length = size["footer" if model == NMOS else "header"][1]
+        latch = {("A", NMOS): "mn1", ("B", NMOS): "mn3", ("A", PMOS): "mp0", ("B", PMOS): "mp2"}[side, model]
+        length = max(devices[name].l for name in (("mn4", "mn5") if model == NMOS else ("mph",)))
         for end in ("l", "r"):
-            dummies.append(Device(f"md_{strip}{end}", model, rail, rail, rail, rail, width / fingers, length,
-                                  dummy=True))
+            dummies.append(Device(f"md_{strip}{end}", model, rail, rail, rail, rail, devices[latch].finger_w,
+                                  length, dummy=True))
     return dummies
 
 
-def sense_amp(name="lp_sa_deq", deq=True):
-    size = START
-    devices = [
-        Device("mph", PMOS, "VV", "PD", "VDD", "VDD", *size["header"]),
-        Device("mp1", PMOS, "SO", "SAE", "BL", "VDD", *size["pass"]),
-        Device("mp3", PMOS, "SOB", "SAE", "BLB", "VDD", *size["pass"]),
-        Device("mp0", PMOS, "SO", "SOB", "VV", "VDD", *size["latch_p"]),
-        Device("mp2", PMOS, "SOB", "SO", "VV", "VDD", *size["latch_p"]),
-        Device("mn1", NMOS, "SO", "SOB", "SM", "VSS", *size["latch_n"]),
-        Device("mn3", NMOS, "SOB", "SO", "SMB", "VSS", *size["latch_n"]),
-        Device("mn4", NMOS, "SM", "SAE", "VSS", "VSS", *size["footer"]),
-        Device("mn5", NMOS, "SMB", "SAE", "VSS", "VSS", *size["footer"]),
-    ]
-    if deq:
-        devices += [
-            Device("mp4a", PMOS, "SM", "SAE", "SO", "VDD", *size["deq"]),
-            Device("mp4b", PMOS, "SMB", "SAE", "SOB", "VDD", *size["deq"]),
-        ]
-    devices += [
-        Device("mpq", PMOS, "Q", "SOB", "VDD", "VDD", *size["inv_p"]),
-        Device("mnq", NMOS, "Q", "SOB", "VSS", "VSS", *size["inv_n"]),
-        Device("mpqb", PMOS, "QB", "SO", "VDD", "VDD", *size["inv_p"]),
-        Device("mnqb", NMOS, "QB", "SO", "VSS", "VSS", *size["inv_n"]),
-    ]
-    devices += strip_dummies(size)
-    return Cell(name, list(SA_PORTS), devices)
+def sense_amp(name="lp_sa_deq", sizes=None):
+    """The amplifier from a sizing record; lp_sa_deq has the DEQ PMOS, lp_sa_conv not."""
+    if sizes is None:
+        sizes = read_record(RECORDS / f"{name}.toml")
+    wanted = [device for device in SA_DEVICES if name == "lp_sa_deq" or device not in DEQ_DEVICES]
+    missing = [device for device in wanted if device not in sizes]
+    extra = [device for device in sizes if device not in wanted]
+    if missing or extra:
+        raise RecordError(f"sizing record of {name}: "
+                          + "; ".join(part for part in (missing and f"no size for {', '.join(missing)}",
+                                                        extra and f"unknown devices {', '.join(extra)}") if part))
+    devices = {}
+    for device in wanted:
+        model, d, g, s, b = SA_DEVICES[device]
+        devices[device] = Device(device, model, d, g, s, b, *sizes[device])
+    return Cell(name, list(SA_PORTS), list(devices.values()) + strip_dummies(devices))
 
 
 CELLS = {
-    "lp_sa_deq": lambda: sense_amp("lp_sa_deq", deq=True),
-    "lp_sa_conv": lambda: sense_amp("lp_sa_conv", deq=False),
+    "lp_sa_deq": lambda: sense_amp("lp_sa_deq"),
+    "lp_sa_conv": lambda: sense_amp("lp_sa_conv"),
 }
 
 

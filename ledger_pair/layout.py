@@ -172,21 +172,21 @@ def footer(device, partner=None):
     return common_centroid_pair(device, partner)
 
 
-def tap_strip(paint, kind, x1, y1, x2, y2):
-    """Contacted tap strip with its Metal1, p+ ("psd") or n+ ("nsd")."""
+def tap_strip(paint, kind, x1, y1, x2, y2, inset=0):
+    """Contacted tap strip with its Metal1, p+ ("psd") or n+ ("nsd"); contacts keep inset from both ends."""
     paint.rect(kind, x1, y1, x2, y2)
     contact = "psc" if kind == "psd" else "nsc"
     horizontal = (x2 - x1) >= (y2 - y1)
     if min(x2 - x1, y2 - y1) < 2 * r.Cnt_c + r.Cnt_a:
         raise LayoutError(f"{kind} tap strip {x1} {y1} {x2} {y2} holds no contact")
     if horizontal:
-        n = (x2 - x1 - 2 * r.Cnt_c + r.Cnt_b) // CONTACT_PITCH
+        n = (x2 - x1 - 2 * (r.Cnt_c + inset) + r.Cnt_b) // CONTACT_PITCH
         start = x1 + (x2 - x1 - (n * CONTACT_PITCH - r.Cnt_b)) // 2
         cy = (y1 + y2) // 2 - r.Cnt_a // 2
         for i in range(n):
             paint.rect(contact, start + i * CONTACT_PITCH, cy, start + i * CONTACT_PITCH + r.Cnt_a, cy + r.Cnt_a)
     else:
-        n = (y2 - y1 - 2 * r.Cnt_c + r.Cnt_b) // CONTACT_PITCH
+        n = (y2 - y1 - 2 * (r.Cnt_c + inset) + r.Cnt_b) // CONTACT_PITCH
         start = y1 + (y2 - y1 - (n * CONTACT_PITCH - r.Cnt_b)) // 2
         cx = (x1 + x2) // 2 - r.Cnt_a // 2
         for i in range(n):
@@ -203,8 +203,10 @@ def guard_ring(paint, box, width=RING_W):
     outer = (x1 - width, y1 - width, x2 + width, y2 + width)
     tap_strip(paint, "psd", outer[0], outer[1], outer[2], y1)
     tap_strip(paint, "psd", outer[0], y2, outer[2], outer[3])
-    tap_strip(paint, "psd", outer[0], y1, x1, y2)
-    tap_strip(paint, "psd", x2, y1, outer[2], y2)
+    # the side contacts keep Cnt.b from the contacts of the top and bottom strips
+    inset = r.Cnt_b - (width - r.Cnt_a) // 2
+    tap_strip(paint, "psd", outer[0], y1, x1, y2, inset)
+    tap_strip(paint, "psd", x2, y1, outer[2], y2, inset)
     return outer
 
 

@@ -37,6 +37,7 @@ Cnt_f = 22     # Cont on Activ to GatPoly 0.11
 M1_a = 32      # width 0.16
 M1_b = 36      # space 0.18
 M1_c1 = 10     # endcap over Cont 0.05
+M1_d = 3600    # area 0.09 um2, in grid units squared
 
 # Via1, Metal2, Via2, Metal3
 V1_a = 38      # 0.19
@@ -46,6 +47,7 @@ V1_c1 = 10     # Metal1 endcap 0.05
 Mn_a = 40      # 0.20
 Mn_b = 42      # 0.21
 Mn_c1 = 10     # endcap over Via 0.05
+Mn_d = 5760    # area 0.144 um2, in grid units squared
 Vn_a = 38      # 0.19
 
 # NWell

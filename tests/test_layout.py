@@ -161,7 +161,7 @@ def test_finger_row_joins_inverter_pmos_on_vdd(ng):
 
 def test_finger_row_without_shared_net_names_all_nets():
     with pytest.raises(LayoutError) as error:
-        finger_row(CELL.device("mpq"), CELL.device("mp4a"))
+        finger_row(CELL.device("mpq"), replace(CELL.device("mp4a"), w=CELL.device("mpq").finger_w))
     assert {"mpq", "mp4a", "VDD", "Q", "SO", "SM"} <= words(error)
 
 
@@ -321,7 +321,7 @@ def test_tap_strip_too_narrow_for_a_contact_is_refused():
 def test_floorplan_is_mirror_symmetric_but_for_the_crossings():
     paint = sa_layout.build(CELL)
     crossing = Paint()
-    sa_layout.crossings(sa_layout.Pen(crossing))
+    sa_layout.crossings(sa_layout.Pen(crossing), sa_layout.Geometry(CELL))
     rects = Counter(paint.rects) - Counter(crossing.rects)
     mirrored = Counter((layer, -x2, y1, -x1, y2) for layer, x1, y1, x2, y2 in rects.elements())
     assert rects == mirrored
@@ -361,7 +361,9 @@ def test_conventional_latch_has_no_deq_contact():
     deq = sa_layout.build(CELL)
     conv = sa_layout.build(cells.get("lp_sa_conv"))
     pdc = lambda paint: sum(rect[0] == "pdc" for rect in paint.rects)
-    assert pdc(deq) - pdc(conv) == 2
+    # the SM contact, and the DEQ's own SO contact where it has its own diffusion
+    own = 2 if len(sa_layout.Geometry(CELL).chain) > 1 else 1
+    assert pdc(deq) - pdc(conv) == 2 * own
 
 
 def contact_gate_gaps(cell):
@@ -379,8 +381,6 @@ def test_latch_gates_keep_their_distance_to_the_contacts():
     assert min(contact_gate_gaps(CELL)) >= rules.Cnt_f
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the strip columns are placed for latch gates up to 0.26 um, "
-                                       "so a longer gate (as the latch_nmos_longer fault draws) breaks Cnt.f")
 def test_longer_latch_gate_keeps_its_distance_to_the_contacts():
     longer = [replace(d, l=0.31) if d.name == "mn1" else d for d in CELL.devices]
     assert min(contact_gate_gaps(replace(CELL, devices=longer))) >= rules.Cnt_f

@@ -2,7 +2,7 @@
 
 Read-path cells of a small SRAM on IHP SG13G2, built from our own Python layout primitives with sg13_lv_nmos and sg13_lv_pmos at 1.2 V. The central cell is lp_sa_deq, a double-equalised (DEQ) latch sense amplifier after the SRAM macro paper "An Ultra-High Speed 1.7ns Access 1Mb CMOS SRAM macro" (section "A New Sense Amplifier"). lp_sa_conv, the conventional latch, is the same cell without the two DEQ PMOS and serves as the reference for its offset. A replica sense-enable timer, a 6T bitcell tile and a 64-row replica column follow in later steps.
 
-The package `ledger_pair` writes every view from one sizing record. The xschem writer draws the schematic and symbol, and the layout writer emits Magic Tcl, which Magic turns into .mag and GDS. Neither writer reads the other's output.
+The package `ledger_pair` writes every view from one sizing record per cell, ledger_pair/data/lp_sa_deq.toml and lp_sa_conv.toml. `python3 -m ledger_pair.sizing choose` writes both from the square law of the kit's models, the kit's mismatch library and the floorplan (doc/sizing.md), and `python3 -m ledger_pair.sizing check` predicts the budgets of the committed records. The xschem writer draws the schematic and symbol, and the layout writer emits Magic Tcl, which Magic turns into .mag and GDS. Neither writer reads the other's output.
 
 ## Use
 
@@ -41,7 +41,7 @@ The faults are patches in tests/faults/ that signoff applies to a copy of the pr
 | doc/offset.md | the offset bench, its sign convention, its checks and the offset of both amplifiers |
 | doc/sense.md | the sense and wake benches, the delay, energy and wake time of both amplifiers, and the cost of the DEQ |
 | doc/leakage.md | the leakage bench, the leakage paths in power-down and what each would cost to cut |
-| doc/sizing.md | the starting sizes and the hand calculation behind each |
+| doc/sizing.md | the sizing module, its budgets with the chosen record's numbers, the second simulations and the probes |
 | doc/design_review.rst | each finding of the design review, and the test or run that covers it |
 | doc/runtime.md | time of each bench, of the sign-off run and of CI on two cores |
 | doc/runs/ | small runs behind figures of the documents, each with its Makefile |

@@ -96,7 +96,7 @@ Leakage figures are for the path they cut, at ff 125 C, from cuts.ff_1v32_125 an
 
 A sleep NMOS in series with each footer, gated by the inverse of PD, makes an off stack. The node between the two devices rises to 65 to 115 mV, which gives the footer a negative gate-source voltage and takes the drain-induced barrier lowering off the sleep device, so the path drops by 6 to 20 times. We give each footer its own sleep device so that SM and SMB stay apart, because a shared one would tie the footer sources together while SAE is high. The delay cost comes from the series resistance under the footer during regeneration. With one sleep finger per footer finger (2 um a side) each NMOS strip gets one more gate and diffusion per footer finger, about 1 um, and the cell about 2 um wider. The delay runs drive the sleep gates from an ideal inverse of PD.
 
-Longer footers do not help. The NMOS off-current in this kit rises with length over the whole range we ran, not only between 0.13 and 0.26 um where the threshold falls (Sizing of lp_sa_deq, section Square-law parameters). A 2 um footer in four fingers draws (cuts runs at each corner):
+Longer footers do not help. The NMOS off-current in this kit rises with length over the whole range we ran, not only between 0.13 and 0.26 um where the threshold falls (the square-law fit that the sizing module reads). A 2 um footer in four fingers draws (cuts runs at each corner):
 
 | L (um) | 0.13 | 0.16 | 0.20 | 0.26 | 0.30 | 0.40 | 0.50 |
 |---|---|---|---|---|---|---|---|

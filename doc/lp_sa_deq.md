@@ -16,18 +16,18 @@ SM and SMB are separate nodes with one footer each. A common tail would let the 
 
 ## Devices
 
-Device names follow Table 1 of the reference. Sizes are the starting values of ledger_pair/sizing.py, and doc/sizing.md gives the hand calculation behind each. W is the total over all fingers.
+Device names follow Table 1 of the reference. Sizes come from the sizing record that the sizing module chose (Sizing of lp_sa_deq, section The chosen record). W is the total over all fingers.
 
 | device | type | from, to | gate | W / L (um) | fingers |
 |---|---|---|---|---|---|
-| mp1, mp3 | pass PMOS | BL to SO, BLB to SOB | SAE | 1.0 / 0.13 | 2 |
-| mp0, mp2 | latch PMOS | VV to SO, VV to SOB | SOB, SO | 1.2 / 0.26 | 4 |
+| mp1, mp3 | pass PMOS | BL to SO, BLB to SOB | SAE | 0.6 / 0.13 | 1 |
+| mp0, mp2 | latch PMOS | VV to SO, VV to SOB | SOB, SO | 1.2 / 0.13 | 4 |
 | mn1, mn3 | latch NMOS | SO to SM, SOB to SMB | SOB, SO | 2.0 / 0.26 | 4 |
 | mn4, mn5 | footers | SM, SMB to VSS | SAE | 2.0 / 0.20 | 4 |
-| mp4a, mp4b | DEQ PMOS | SO to SM, SOB to SMB | SAE | 0.5 / 0.13 | 1 |
+| mp4a, mp4b | DEQ PMOS | SO to SM, SOB to SMB | SAE | 0.3 / 0.13 | 1 |
 | mph | header | VDD to VV | PD | 2.4 / 0.13 | 8 |
-| mpq, mnq | inverter | SOB to Q | SOB | 1.0 / 0.13, 0.5 / 0.13 | 2, 1 |
-| mpqb, mnqb | inverter | SO to QB | SO | 1.0 / 0.13, 0.5 / 0.13 | 2, 1 |
+| mpq, mnq | inverter | SOB to Q | SOB | 1.5 / 0.13, 0.3 / 0.13 | 2, 1 |
+| mpqb, mnqb | inverter | SO to QB | SO | 1.5 / 0.13, 0.3 / 0.13 | 2, 1 |
 
 Each latch device and its footer or header share one diffusion strip, two fingers of each, and each side has two strips of each type (see Floorplan). The header is the one device that spans both sides, with two fingers in each of the four PMOS strips, so it is 2.4 um wide in eight 0.3 um fingers. Every strip is closed at both ends by a dummy with its gate and both terminals on the rail (VSS for NMOS, VDD for PMOS), 16 dummies in all, named md_ after their strip. The dummies are in the schematic too, and LVS drops them as shorted devices.
 
@@ -78,7 +78,7 @@ The NWell edge is 0.44 um from the NMOS strips and 0.24 um from the ring, and th
 
 ## Sign-off results
 
-Whole `signoff run signoff/readpath.toml` on this tree (signoff 1.6c, 2026-12-22, the run behind the pending list):
+Whole `signoff run signoff/readpath.toml` on the starting sizes (signoff 1.6c, 2026-12-22, commit 2aea215). The same run on the sizing module's record is in doc/sizing.md, section Extracted results of the chosen record, and behind the pending list:
 
 | check | lp_sa_deq | lp_sa_conv |
 |---|---|---|
@@ -134,14 +134,17 @@ The symmetry test reads the extracted netlist with our own parser (ledger_pair/c
 
 ## Area attempts
 
-The area row is 30 um2. Both attempts so far are recorded in its pending row.
+The area row is 30 um2. All three attempts are recorded in its pending row.
 
 | attempt | floorplan | area | run |
 |---|---|---|---|
 | 1 | two PMOS rows over two NMOS rows, one Metal2 track a net in routing channels, Metal3 jumpers | 681.0 um2 | sign-off run of commit a8dee42 |
-| 2 | mirror-symmetric strips, this tree | 116.48 um2 | the sign-off run above |
+| 2 | mirror-symmetric strips with the starting sizes | 116.48 um2 | sign-off run of commit 2aea215 |
+| 3 | the same strips drawn from the sizing module's record (doc/sizing.md) | 116.48 um2 | sign-off run of this tree |
 
-The four strips of a row take 8.1 um of the 14.3 um width (two strips of 3.9 um and 0.3 um between them), and the pass chain, the SAE and PD columns and the ring take the rest. Four strip rows with their gaps, two NWells and the ring set the height of 8.0 um. The third attempt comes with the sizing of step 4, which sets the strip widths and the devices at the row ends.
+The third attempt shortens the latch PMOS and narrows the pass, DEQ and inverter NMOS, but the strips keep the 0.5 um latch NMOS fingers that the offset budget asks for, and the 0.75 um fingers of the 1.5 um inverter PMOS set the height of the P rows at the row ends. Of the records that the generator drew during the sizing, the smallest came to 104.9 um2 (1.2 um latch NMOS at 0.13 um, every device at its minimum), which misses the offset and delay budgets.
+
+No floorplan of this circuit and ring reaches 30 um2. The plan's matched set needs the latch NMOS and PMOS as four fingers each in a cross-quad, the footers and header beside them, a dummy at each of the eight strip ends, the pass and DEQ PMOS and two inverters, at least 42 gates in all. At the kit's minimum a contacted gate takes 0.16 um of contact, twice 0.11 um to the gate and a 0.13 um gate, 0.51 um of row. The fewest rows are one NMOS and one PMOS row of 21 gates each, 10.9 um long with their end contacts. Between them the NWell rules (NW.c and NW.d, 0.31 um each) leave 0.62 um, and the rows themselves are at least 0.30 um high for a contact. Inside the 0.36 um p+ ring a PMOS row needs 0.55 um to the ring (NWell to p+ tap 0.24 um and P+ enclosure 0.31 um) and an NMOS row 0.21 um. That box is 12.0 um by 2.7 um, 32 um2, with no wiring, no gate contacts outside the NWell gap and no NWell tap. Any floorplan that routes the cell lies above that.
 
 ## Junction area on shorted dummies
 

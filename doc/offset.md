@@ -78,7 +78,7 @@ From the sign-off run of this tree (`signoff run signoff/readpath.toml`, signoff
 | conv_offset_sigma (stretch) | none | 10.0 mV at tt, 10.5 mV at most | measured |
 | goal offset_gain | none | 1.39 (9.99 / 7.19 mV, as signoff takes the two rows) | computed |
 
-The mismatch sigma of 6.4 to 7.2 mV lies at and just under the bottom of the hand estimate of 7.2 to 12 mV (doc/sizing.md, section Offset sum), and it fell from 8.0 to 8.6 mV on the first floorplan. The strip floorplan cut the wiring of SO from 51.7 to 6.3 fF, which speeds up the latch, and the header grew from 2.0 to 2.4 um. The DEQ gains 39% over the conventional latch in sigma. The skewed-latch check (tests/test_skewed_latch.py) still gives lp_sa_deq 0.86 of the threshold step of lp_sa_conv on the schematic, where the hand estimate took 9/16. The sizing step will split the measured sigma by device pair.
+The mismatch sigma of 6.4 to 7.2 mV lies at and just under the bottom of the first hand estimate of the starting sizes, 7.2 to 12 mV, and it fell from 8.0 to 8.6 mV on the first floorplan. The strip floorplan cut the wiring of SO from 51.7 to 6.3 fF, which speeds up the latch, and the header grew from 2.0 to 2.4 um. The DEQ gains 39% over the conventional latch in sigma. The skewed-latch check (tests/test_skewed_latch.py) still gives lp_sa_deq 0.86 of the threshold step of lp_sa_conv on the schematic, where the hand estimate took 9/16. The sizing step will split the measured sigma by device pair.
 
 The systematic offset is the layout's. Both schematics give under 0.001 mV. On the extracted netlist lp_sa_deq sits 0.58 to 0.82 mV positive and lp_sa_conv 1.02 to 1.40 mV positive (`signoff sim signoff/readpath.toml offset --samples 0`), within our target of 1 mV at tt for lp_sa_deq. On the first floorplan they were 4.9 to 7.5 mV and -10.5 to -17.6 mV. There SO coupled 7.2 fF to VDD and its mirror SOB only 2.3 fF. The symmetry test now holds every coupling of each pair against its mirror within 1% or 0.02 fF (doc/lp_sa_deq.md), and what is left comes from the two crossings at the axis.
 

@@ -37,27 +37,27 @@ The SAE source gives back over the falling edge what it gave over the rising edg
 
 ### Results
 
-From the sign-off run of this tree (`signoff run signoff/readpath.toml`, signoff 1.6c, 2026-12-22), read from the run logs under build/signoff/readpath/spec/sense/ by `python3 doc/runs/tables/tables.py`. "none" marks a figure that the run did not print. The delay row is at most 200 ps.
+From the sign-off run of this tree with the sizing module's record (`signoff run signoff/readpath.toml`, signoff 1.6c, 2026-12-23), read from the run logs under build/signoff/readpath/spec/sense/ by `python3 doc/runs/tables/tables.py`. The paragraphs under the tables of this document were written for the starting sizes (sign-off run of commit 2aea215) and quote that run's figures. doc/sizing.md, section Extracted results of the chosen record, sets the two runs side by side. "none" marks a figure that the run did not print. The delay row is at most 200 ps.
 
 | corner | delay (ps) | lp_sa_conv delay (ps) | source at VDD/2 (ps) | losing node at VDD/2 (ps) | winning node low (V) | other output (V) | lp_sa_conv other output (V) |
 |---|---|---|---|---|---|---|---|
-| tt | 135.6 | 141.3 | 11.9 | 38.0 | 0.68 | 0.016 | 0.027 |
-| ff_1v32_m55 | 85.9 | 88.8 | 9.2 | 26.1 | 0.72 | 0.046 | 0.067 |
-| fs_1v32_m55 | 107.0 | 111.6 | 9.9 | 27.9 | 0.72 | 0.013 | 0.022 |
-| sf_1v32_m55 | 107.9 | 112.1 | 11.2 | 35.0 | 0.77 | 0.018 | 0.029 |
-| ss_1v32_m55 | 134.5 | 141.2 | 12.1 | 38.2 | 0.78 | 0.003 | 0.006 |
-| ff_1v32_125 | none | none | 10.7 | 33.4 | 0.68 | 0.148 | 0.193 |
-| fs_1v32_125 | 124.4 | 127.8 | 11.2 | 35.4 | 0.67 | 0.082 | 0.117 |
-| sf_1v32_125 | 120.5 | none | 12.5 | 42.7 | 0.74 | 0.097 | 0.134 |
-| ss_1v32_125 | 153.1 | 158.4 | 13.4 | 46.1 | 0.73 | 0.041 | 0.062 |
-| ff_1v08_m55 | 125.5 | 131.1 | 11.3 | 34.5 | 0.64 | 0.005 | 0.010 |
-| fs_1v08_m55 | 164.3 | 173.3 | 12.1 | 37.9 | 0.64 | 0.001 | 0.001 |
-| sf_1v08_m55 | 165.8 | 174.3 | 14.1 | 49.6 | 0.69 | 0.001 | 0.001 |
-| ss_1v08_m55 | 218.7 | 232.0 | 15.4 | 55.8 | 0.69 | 0.002 | 0.002 |
-| ff_1v08_125 | 131.6 | 135.0 | 12.5 | 41.4 | 0.59 | 0.068 | 0.096 |
-| fs_1v08_125 | 173.8 | 180.2 | 13.3 | 44.5 | 0.59 | 0.025 | 0.040 |
-| sf_1v08_125 | 168.2 | 174.0 | 15.3 | 55.9 | 0.64 | 0.034 | 0.051 |
-| ss_1v08_125 | 224.3 | 234.3 | 16.5 | 61.4 | 0.64 | 0.008 | 0.013 |
+| tt | 109.6 | 112.3 | 11.5 | 35.1 | 0.70 | 0.019 | 0.033 |
+| ff_1v32_m55 | 68.7 | 69.9 | 8.9 | 23.8 | 0.75 | 0.049 | 0.075 |
+| fs_1v32_m55 | 86.5 | 89.0 | 9.6 | 25.9 | 0.73 | 0.015 | 0.032 |
+| sf_1v32_m55 | 87.2 | 89.2 | 10.9 | 32.0 | 0.79 | 0.020 | 0.037 |
+| ss_1v32_m55 | 111.2 | 115.3 | 11.7 | 35.5 | 0.78 | -0.000 | 0.006 |
+| ff_1v32_125 | none | none | 10.3 | 30.5 | 0.74 | 0.143 | 0.187 |
+| fs_1v32_125 | 98.8 | 99.7 | 10.9 | 32.2 | 0.71 | 0.095 | 0.131 |
+| sf_1v32_125 | 95.9 | none | 12.2 | 39.0 | 0.78 | 0.100 | 0.137 |
+| ss_1v32_125 | 122.8 | 124.5 | 13.0 | 42.1 | 0.75 | 0.053 | 0.079 |
+| ff_1v08_m55 | 102.3 | 105.3 | 11.0 | 31.8 | 0.65 | 0.003 | 0.010 |
+| fs_1v08_m55 | 137.4 | 143.0 | 11.8 | 35.7 | 0.63 | -0.005 | -0.005 |
+| sf_1v08_m55 | 138.7 | 143.6 | 13.6 | 46.2 | 0.69 | -0.004 | -0.002 |
+| ss_1v08_m55 | 190.5 | 199.9 | 15.0 | 53.3 | 0.68 | -0.005 | -0.006 |
+| ff_1v08_125 | 105.2 | 106.3 | 12.2 | 37.6 | 0.63 | 0.068 | 0.095 |
+| fs_1v08_125 | 140.2 | 142.2 | 12.9 | 40.9 | 0.60 | 0.032 | 0.049 |
+| sf_1v08_125 | 135.5 | 137.5 | 14.8 | 51.1 | 0.66 | 0.037 | 0.055 |
+| ss_1v08_125 | 185.0 | 188.5 | 16.0 | 57.0 | 0.64 | 0.010 | 0.018 |
 
 The delay misses the row at ss, 1.08 V at both temperatures, by 19 and 24 ps, and meets it at the 14 other corners that give a figure. At ff, 1.32 V, 125 C the read resolves in about 98 ps, but the other output has risen to 0.148 V (11% of VDD) when the expected one crosses VDD/2, so no delay is counted there. lp_sa_conv also loses its figure at sf, 1.32 V, 125 C (0.134 V against 0.132 V).
 
@@ -65,20 +65,29 @@ The figures show where the time goes. The losing latch source crosses VDD/2 10 t
 
 ### Energy and the cost of the DEQ
 
-The energy row is at most 50 fJ at tt. The sense bench gives 58.9 fJ for lp_sa_deq and 54.6 fJ for lp_sa_conv, so the row is missed by 18%. The Sizing of lp_sa_deq document (section Energy) estimated 38 fJ of node capacitance with the end dummies off SM, as the strip floorplan draws them, before wiring. Each fF on SO costs 1.44 fJ a sense and each fF on SM and SMB twice that share between them, so the extracted wiring of 6.33 fF on SO and 3.04 and 3.06 fF on SM and SMB adds 1.44 x (6.33 + 3.04 + 3.06) = 17.9 fJ, for 55.9 fJ by hand against 58.9 fJ from the bench.
+The energy row is at most 50 fJ at tt. The sense bench gives 58.9 fJ for lp_sa_deq and 54.6 fJ for lp_sa_conv, so the row is missed by 18%. The first hand calculation of the starting sizes estimated 38 fJ of node capacitance with the end dummies off SM, as the strip floorplan draws them, before wiring. Each fF on SO costs 1.44 fJ a sense and each fF on SM and SMB twice that share between them, so the extracted wiring of 6.33 fF on SO and 3.04 and 3.06 fF on SM and SMB adds 1.44 x (6.33 + 3.04 + 3.06) = 17.9 fJ, for 55.9 fJ by hand against 58.9 fJ from the bench.
 
 Offset, delay and energy of the two variants side by side, from the same sign-off run (offset sigma of 40 seeds, systematic offset with no mismatch, delay and energy of the sense bench; the energy row itself is set at tt only):
 
-| corner | variant | offset sigma (mV) | systematic offset (mV) | delay (ps) | energy (fJ) | SAE energy (fJ) |
-|---|---|---|---|---|---|---|
-| tt | lp_sa_deq | 6.67 | 0.70 | 135.6 | 58.9 | 16.8 |
-| tt | lp_sa_conv | 9.99 | 1.24 | 141.3 | 54.6 | 14.3 |
-| ss_1v08_m55 | lp_sa_deq | 6.59 | 0.59 | 218.7 | 45.4 | 13.2 |
-| ss_1v08_m55 | lp_sa_conv | 9.45 | 1.02 | 232.0 | 40.7 | 10.8 |
-| ss_1v08_125 | lp_sa_deq | 6.41 | 0.62 | 224.3 | 47.6 | 13.3 |
-| ss_1v08_125 | lp_sa_conv | 9.54 | 1.08 | 234.3 | 43.9 | 11.2 |
-| ff_1v32_m55 | lp_sa_deq | 6.85 | 0.79 | 85.9 | 73.5 | 21.0 |
-| ff_1v32_m55 | lp_sa_conv | 9.99 | 1.37 | 88.8 | 68.9 | 18.0 |
+| corner | wake (ns) | first SAE (ns) | VV at 90% (ps) | lp_sa_conv wake (ns) | lp_sa_conv first SAE (ns) |
+|---|---|---|---|---|---|
+| tt | 0.350 | 0.25 | 28.5 | 0.288 | 0.20 |
+| ff_1v32_m55 | 0.213 | 0.15 | 18.9 | 0.216 | 0.15 |
+| fs_1v32_m55 | 0.283 | 0.20 | 24.2 | 0.221 | 0.15 |
+| sf_1v32_m55 | 0.281 | 0.20 | 21.2 | 0.286 | 0.20 |
+| ss_1v32_m55 | 0.289 | 0.20 | 26.4 | 0.298 | 0.20 |
+| ff_1v32_125 | none | none | none | none | none |
+| fs_1v32_125 | 0.347 | 0.25 | 28.2 | none | none |
+| sf_1v32_125 | 0.343 | 0.25 | 23.2 | none | none |
+| ss_1v32_125 | 0.357 | 0.25 | 31.0 | 0.362 | 0.25 |
+| ff_1v08_m55 | 0.275 | 0.20 | 24.8 | 0.284 | 0.20 |
+| fs_1v08_m55 | 0.413 | 0.30 | 35.4 | 0.351 | 0.25 |
+| sf_1v08_m55 | 0.408 | 0.30 | 29.5 | 0.348 | 0.25 |
+| ss_1v08_m55 | 0.469 | 0.35 | 40.8 | 0.499 | 0.35 |
+| ff_1v08_125 | 0.345 | 0.25 | 26.4 | none | none |
+| fs_1v08_125 | 0.420 | 0.30 | 37.9 | 0.353 | 0.25 |
+| sf_1v08_125 | 0.410 | 0.30 | 30.7 | 0.417 | 0.30 |
+| ss_1v08_125 | 0.552 | 0.40 | 42.4 | 0.494 | 0.35 |
 
 The DEQ costs 4.3 fJ a sense at tt (8%) and 2.5 fJ (17%) more on SAE, and it buys a third less offset sigma, about half the systematic offset and a read that is 3 to 6% faster. The extra energy is the swing of SM and SMB. The DEQ PMOS pull them back up to SO and SOB after every sense, while in lp_sa_conv they recover only to about 0.85 V at tt before the next sense (the start of the measured cycle in the bench's log). Two nodes of about 6 fF each that swing 0.35 V further at 1.2 V make about 5 fJ.
 
@@ -107,31 +116,22 @@ That is 20 transients a run. At release both latch nodes are at 0 V, so both out
 
 From the same sign-off run, read by the same script from build/signoff/readpath/spec/wake/:
 
-| corner | wake (ns) | first SAE (ns) | VV at 90% (ps) | lp_sa_conv wake (ns) | lp_sa_conv first SAE (ns) |
-|---|---|---|---|---|---|
-| tt | 0.279 | 0.15 | 25.8 | 0.285 | 0.15 |
-| ff_1v32_m55 | 0.184 | 0.10 | 17.0 | 0.187 | 0.10 |
-| fs_1v32_m55 | 0.198 | 0.10 | 23.2 | 0.201 | 0.10 |
-| sf_1v32_m55 | 0.196 | 0.10 | 19.9 | 0.202 | 0.10 |
-| ss_1v32_m55 | 0.280 | 0.15 | 24.5 | 0.205 | 0.10 |
-| ff_1v32_125 | none | none | none | none | none |
-| fs_1v32_125 | 0.274 | 0.15 | 25.3 | none | none |
-| sf_1v32_125 | 0.269 | 0.15 | 21.9 | none | none |
-| ss_1v32_125 | 0.293 | 0.15 | 28.8 | 0.298 | 0.15 |
-| ff_1v08_m55 | 0.266 | 0.15 | 23.9 | 0.182 | 0.10 |
-| fs_1v08_m55 | 0.264 | 0.15 | 33.8 | 0.272 | 0.15 |
-| sf_1v08_m55 | 0.261 | 0.15 | 27.3 | 0.278 | 0.15 |
-| ss_1v08_m55 | 0.344 | 0.20 | 38.5 | 0.367 | 0.20 |
-| ff_1v08_125 | 0.274 | 0.15 | 24.4 | none | none |
-| fs_1v08_125 | 0.280 | 0.15 | 34.8 | 0.286 | 0.15 |
-| sf_1v08_125 | 0.357 | 0.20 | 28.5 | 0.280 | 0.15 |
-| ss_1v08_125 | 0.364 | 0.20 | 40.1 | 0.378 | 0.20 |
+| corner | variant | offset sigma (mV) | systematic offset (mV) | delay (ps) | energy (fJ) | SAE energy (fJ) |
+|---|---|---|---|---|---|---|
+| tt | lp_sa_deq | 8.16 | 0.33 | 109.6 | 56.3 | 15.5 |
+| tt | lp_sa_conv | 11.05 | 1.09 | 112.3 | 51.8 | 13.3 |
+| ss_1v08_m55 | lp_sa_deq | 8.51 | 0.30 | 190.5 | 43.7 | 12.1 |
+| ss_1v08_m55 | lp_sa_conv | 10.30 | 0.92 | 199.9 | 38.8 | 9.9 |
+| ss_1v08_125 | lp_sa_deq | 8.05 | 0.30 | 185.0 | 45.7 | 12.2 |
+| ss_1v08_125 | lp_sa_conv | 10.55 | 0.97 | 188.5 | 41.7 | 10.3 |
+| ff_1v32_m55 | lp_sa_deq | 8.30 | 0.44 | 68.7 | 69.7 | 19.4 |
+| ff_1v32_m55 | lp_sa_conv | 10.98 | 1.13 | 69.9 | 64.8 | 16.7 |
 
 lp_sa_deq reads right from 0.10 to 0.20 ns after the release and gives its first correct output 0.18 to 0.36 ns after it, well inside 2 ns, at 16 corners. VV reaches 90% of VDD within 17 to 40 ps, so the wake time is the first grid time that reads right plus one sense delay. At ff, 1.32 V, 125 C no grid time reads right, for the reason that removes the delay there: the other output stands above 10% of VDD as the expected one crosses VDD/2. lp_sa_conv reads right at 0.15 ns at fs, 1.32 V, 125 C and at 0.15 and 0.20 ns at ff, 1.08 V, 125 C, but at no later grid time, and at no grid time at sf and ff, 1.32 V, 125 C. At the later times its other output stands above 10% of VDD as the expected one crosses VDD/2 (0.145 V with SAE at 2 ns at fs, 1.32 V, 125 C). Its SM and SMB float up behind the latch NMOS after the release, and we take that to be why the later reads lift the other output more. No run has separated that cause.
 
 ### VV against a hand estimate
 
-The header charges VV from 0 V. By hand, t90 = ln(10) R C, with C the capacitance of VV in the extracted netlist and R the header's switching resistance, 3/4 VDD over its saturation current. At tt the netlist gives 4.31 fF of wiring on VV and 1.00 um2 and 11.4 um of p+ junction, 1.23 fF at zero bias from the kit's cjorbot and cjorsti, 5.54 fF in all. A DC run of the header (2.4 um / 0.13 um, eight fingers, Vgs = Vds = -1.2 V) gives 515 uA, so R = 1.75 kOhm and t90 = 22.3 ps, against 25.8 ps from the wake bench, a ratio of 1.16 (`make -C doc/runs/wake_vv`, 2026-12-22). The header's triode on-resistance (0.83 kOhm, Sizing of lp_sa_deq, section Square-law parameters) would give half of that, because the header spends most of the swing in saturation. tests/test_wake_vv_hand.py holds the script's reading of the netlist and the kit's parameters, and its factor-of-2 limit on either side.
+The header charges VV from 0 V. By hand, t90 = ln(10) R C, with C the capacitance of VV in the extracted netlist and R the header's switching resistance, 3/4 VDD over its saturation current. At tt the netlist gives 4.31 fF of wiring on VV and 1.00 um2 and 11.4 um of p+ junction, 1.23 fF at zero bias from the kit's cjorbot and cjorsti, 5.54 fF in all. A DC run of the header (2.4 um / 0.13 um, eight fingers, Vgs = Vds = -1.2 V) gives 515 uA, so R = 1.75 kOhm and t90 = 22.3 ps, against 25.8 ps from the wake bench, a ratio of 1.16 (`make -C doc/runs/wake_vv`, 2026-12-22). The header's triode on-resistance (0.83 kOhm from the square-law fit at 0.13 um) would give half of that, because the header spends most of the swing in saturation. tests/test_wake_vv_hand.py holds the script's reading of the netlist and the kit's parameters, and its factor-of-2 limit on either side.
 
 ### Checks of the bench
 

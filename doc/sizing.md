@@ -1,54 +1,54 @@
 # Sizing of lp_sa_deq
 
-The starting sizes of lp_sa_deq in ledger_pair/sizing.py rest on the square-law hand calculation below. We fit the square law of the SRAM macro paper "An Ultra-High Speed 1.7ns Access 1Mb CMOS SRAM macro" (section "A New Sense Amplifier", equations (1) and (2)) to the kit's PSP models, take the capacitance of the latch nodes from the starting netlist, and hold each device group against the sizing budgets of the plan. Numbers are given to two digits and are estimates. Where a factor is a guess, or is read from Table 1 of the reference, the text says so.
+The sizes of both amplifiers come from one record per variant, ledger_pair/data/lp_sa_deq.toml and lp_sa_conv.toml, which `python3 -m ledger_pair.sizing choose` writes. The module searches a grid of 4032 records, predicts every budget of the plan for each from the square law of the SRAM macro paper "An Ultra-High Speed 1.7ns Access 1Mb CMOS SRAM macro" (section "A New Sense Amplifier", equations (1) and (2)), the kit's mismatch library and the floorplan that the layout generator would draw, and keeps the best. cells.py and the layout generator build both views from the record, so the floorplan follows whatever the module chooses. lp_sa_conv takes the same sizes without the DEQ PMOS.
 
-The pass PMOS, the energy and the area miss their budgets with the starting values. The offset and the delay meet theirs.
+No record of the grid meets every budget. The chosen one meets offset, systematic offset and delay, and misses energy, the latch-split lag and area. The module says so when it writes the record (`choose` ends with an error that names each missed budget and by how much), and `python3 -m ledger_pair.sizing check` gives the same verdict on the committed record.
 
-| budget | limit | estimate | from | status |
+## The chosen record
+
+| group | devices | W (um) | L (um) | fingers | starting sizes |
+|---|---|---|---|---|---|
+| latch NMOS | mn1, mn3 | 2.0 | 0.26 | 4 | same |
+| latch PMOS | mp0, mp2 | 1.2 | 0.13 | 4 | 1.2 / 0.26 |
+| footers | mn4, mn5 | 2.0 | 0.20 | 4 | same |
+| header | mph | 2.4 | 0.13 | 8 | same |
+| pass PMOS | mp1, mp3 | 0.6 | 0.13 | 1 | 1.0 / 0.13, 2 fingers |
+| DEQ PMOS | mp4a, mp4b | 0.3 | 0.13 | 1 | 0.5 / 0.13 |
+| inverter NMOS | mnq, mnqb | 0.3 | 0.13 | 1 | 0.5 / 0.13 |
+| inverter PMOS | mpq, mpqb | 1.5 | 0.13 | 2 | 1.0 / 0.13 |
+
+| budget | limit | predicted | corner | state |
 |---|---|---|---|---|
-| offset sigma, tt | 10.5 mV | 7.2 mV (12 mV with the footer factor at its upper end) | offset sum below | met, with the footer referral as the open factor |
-| offset sigma, ss 1.08 V | 10.5 mV | 7.6 mV at 125 C, 8.1 mV at -55 C | offset sum below | met |
-| delay, ss 1.08 V 125 C | 170 ps | 140 ps | delay estimate below | met |
-| delay, ss 1.08 V -55 C | 170 ps | 150 ps | delay estimate below | met |
-| energy, tt | 45 fJ | 48 fJ in node capacitance alone, about 53 fJ with a guessed 10% of short-circuit current | energy estimate below | missed |
-| R(mp1)(C(SO) + C(SM)), ss 1.08 V 125 C | 25 ps | 43 ps, wiring ignored | nodes.ss_125 | missed, mp1 would need about 1.8 um |
-| area | 30 um2 | 681 um2 (first floorplan) | signoff run of this tree | missed, redrawn in a later step |
+| offset sigma | 10.5 mV | 10.15 mV | ss_1v08_m55 | met, 0.35 mV margin |
+| systematic offset | 2 mV | 1.65 mV | tt | met, 0.35 mV margin |
+| delay | 170 ps | 169.3 ps | ss_1v08_m55 | met, 0.65 ps margin |
+| energy | 45 fJ | 56.6 fJ | tt | missed by 11.6 fJ |
+| R(mp1)(C(SO) + C(SM)) | 25 ps | 96.7 ps | ss_1v08_125 | missed by 71.7 ps |
+| area | 30 um2 | 115.1 um2 | floorplan | missed, see the lp_sa_deq document, section Area attempts |
 
-## Runs
+The record holds these figures and every intermediate one (node capacitances, delay parts, offset terms, wiring) in its [figures] table.
 
-A figure marked with a run name comes from the decks in doc/runs/square_law. `make -C doc/runs/square_law` runs every deck at every corner, one ngspice process at a time, each in its own folder under /tmp/square_law with the kit's .spiceinit, PDK=ihp-sg13g2 and one thread. It prints one `run name = value` line per figure. A single run is repeated by its name, for example `make -C doc/runs/square_law nodes.ss_125`. The run name is the deck followed by the corner file (tt.inc for tt, 1.2 V, 25 C, ss_125.inc and ss_m55.inc for ss, 1.08 V, 125 C and -55 C). The whole set takes about a second.
+## Inputs
 
-| run | deck | what it prints |
-|---|---|---|
-| square_law.tt, .ss_125, .ss_m55 | square_law.sp | Id of one sg13_lv_nmos (W = 1 um, L = 0.13, 0.20 and 0.26 um) and one sg13_lv_pmos (L = 0.13 and 0.26 um) at Vgs = VDD/2 and VDD with Vds = VDD, the fitted Vth and beta, the on-resistance of a 1 um / 0.13 um PMOS at Vgs = -VDD and Vds = -50 mV, and the gate capacitance from the AC gate current at 1 MHz |
-| nodes.tt, .ss_125, .ss_m55 | nodes.sp | the starting devices of lp_sa_deq at the precharge bias (SAE and PD low, BL, BLB and every latch node at VDD) with SO and SM driven together by an AC source, the capacitance of every device terminal on SO and on SM, their sum, R(mp1) from the real part of its current, and the capacitance of QB with its 10 fF load |
+| input | where it comes from |
+|---|---|
+| Vth, beta, Id at VDD, on-resistance, gate and drain capacitance per um | ledger_pair/data/square_law.toml, written by `python3 -m ledger_pair.square_law fit` from ngspice DC and AC runs of the kit's models at tt, ss_1v08_125, ss_1v08_m55 and ff_1v32_125, for finger widths of 0.30 to 1.0 um, 1, 2 and 4 fingers and lengths of 0.13 to 0.40 um |
+| mismatch constants | read at run time from the kit's sg13g2_moslv_mismatch.lib by ledger_pair/mismatch.py, which also checks that sg13g2_moslv_mod_mismatch.lib still applies them as agauss(0, value / sqrt(m l w 1e12)) |
+| wiring of SO, SOB, SM, SMB | ledger_pair/wiring.py on the painted floorplan of the record, with the kit's nominal extraction values from Magic's ihp-sg13g2-extract.tech |
+| area | bounding box of the painted floorplan |
+| DEQ share of the latch NMOS offset | 0.86, measured by tests/test_skewed_latch.py |
+| footer, DEQ and pass referral | 0.2, 0.08 and 0.02 V, read from Table 1 of the reference as in the first hand calculation |
 
-## Square-law parameters
-
-For each device, sqrt(Id) is taken as a straight line through the two points Va = VDD/2 and Vb = VDD (magnitudes for the PMOS), which is equation (2) of the reference:
+Vth and beta follow from equation (2) of the reference, a straight line of sqrt(Id) through Vgs = VDD/2 and VDD at Vds = VDD:
 
     Vth  = Va - sqrt(Ia) (Vb - Va) / (sqrt(Ib) - sqrt(Ia))
     beta = 2 ((sqrt(Ib) - sqrt(Ia)) / (Vb - Va))^2
 
-| device (W = 1 um) | Vth tt | Vth ss 125 C | Vth ss -55 C | beta tt | beta ss 125 C | beta ss -55 C | Id(VDD) tt | Id(VDD) ss 125 C | Id(VDD) ss -55 C |
-|---|---|---|---|---|---|---|---|---|---|
-| nmos, L = 0.13 um | 0.41 V | 0.38 V | 0.48 V | 1.3 mA/V2 | 0.87 mA/V2 | 1.3 mA/V2 | 400 uA | 220 uA | 230 uA |
-| nmos, L = 0.20 um | 0.32 V | 0.30 V | 0.43 V | 0.97 mA/V2 | 0.66 mA/V2 | 1.2 mA/V2 | 380 uA | 200 uA | 240 uA |
-| nmos, L = 0.26 um | 0.28 V | 0.27 V | 0.40 V | 0.82 mA/V2 | 0.55 mA/V2 | 1.0 mA/V2 | 340 uA | 180 uA | 230 uA |
-| pmos, L = 0.13 um | 0.37 V | 0.36 V | 0.48 V | 0.61 mA/V2 | 0.47 mA/V2 | 0.71 mA/V2 | 210 uA | 120 uA | 130 uA |
-| pmos, L = 0.26 um | 0.36 V | 0.33 V | 0.44 V | 0.28 mA/V2 | 0.21 mA/V2 | 0.36 mA/V2 | 100 uA | 60 uA | 73 uA |
-
-All from square_law.tt, square_law.ss_125 and square_law.ss_m55 (vth_*, beta_*, id_b_*). The fitted Vth is the intercept of the straight line and lies below the model's own threshold.
-
-The NMOS threshold falls with length in this kit (0.41 V at 0.13 um to 0.28 V at 0.26 um at tt), and beta does not scale with 1/L. An NMOS at L = 0.26 um therefore carries 85% of the current of one at 0.13 um at VDD and 1.7 times as much at VDD/2 (id_a_n26 against id_a_n13). Long latch and footer NMOS cost gate capacitance but hardly any drive, which is why the matched NMOS are drawn long.
-
-The PMOS on-resistance of 1 um / 0.13 um is 2.0 kOhm at tt, 2.9 kOhm at ss 125 C and 2.5 kOhm at ss -55 C (ron_p13). A device of width W has R/W.
-
-The gate capacitance with the channel on, from the AC gate current with drain, source and bulk at one potential, is 2.0 fF/um (NMOS) and 1.6 fF/um (PMOS) at L = 0.13 um and 3.7 and 3.3 fF/um at L = 0.26 um (square_law.tt, cg_cn*, cg_cp*). The slope between the two lengths gives 12.7 fF/um2 for the NMOS and 13.1 fF/um2 for the PMOS (cg_area_n, cg_area_p), and the ss corners lie within 7% of that. With the channel off it is 1.3 and 1.5 fF/um for the NMOS and 1.1 and 1.4 fF/um for the PMOS (cg_fn*, cg_fp*).
+The fit is taken at each device's own finger width, because the DC figures of this kit depend on it (a 0.3 um finger has a 10 mV higher Vth than a 1 um one at L = 0.13 um), and its drain capacitance at the finger count, because the kit's drain-area formula shares the drain between fingers (0.62 against 0.86 fF/um at 0.3 um fingers for 2 and 1 fingers). At tt and L = 0.13 um the NMOS has Vth = 0.42 V and beta = 1.28 mA/V2 per um at 0.3 um fingers, and the PMOS 0.40 V and 0.67 mA/V2 per um.
 
 ## Mismatch model
 
-The kit's mismatch values are in $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib. They are applied to every instance by the sg13_lv_nmos and sg13_lv_pmos subcircuits of sg13g2_moslv_mod_mismatch.lib, which the mos_tt_mismatch, mos_ss_mismatch and other mismatch sections of cornerMOSlv.lib include. Each value is one sigma.
+The kit applies its mismatch constants to every instance through the sg13_lv_nmos and sg13_lv_pmos subcircuits of its mismatch model library. Each value is one sigma.
 
 | parameter | sg13_lv_nmos | sg13_lv_pmos | applied as |
 |---|---|---|---|
@@ -57,139 +57,156 @@ The kit's mismatch values are in $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/s
 | sg13g2_lv_*_dw_mm | 4e-9 | 4e-9 | w = agauss(w, value), 4 nm on the total width |
 | sg13g2_lv_*_dl_mm | 2e-9 | 2e-9 | l = agauss(l, value), 2 nm on the length |
 
-The w of the subcircuit is the total width over all fingers, so the area terms use W L of the whole device. The W and L terms are drawn once per instance and do not shrink with area. A pair has sqrt(2) times the sigma of one device. In this kit a change of L also moves Vth, so we turn the 2 nm of L into a step of Vth and of beta with the slopes of the fits at the device's length.
+The module reads these values from the kit at run time; the table is for reading, and tests/test_mismatch.py holds it to the kit. The w of the subcircuit is the total width over all fingers, so the area terms use W L of the whole device, and a pair has sqrt(2) times the sigma of one device.
 
-## Latch NMOS and PMOS
+## Offset
 
-We take the overdrive and gm of the latch at its metastable point at tt, with the footer in triode, mn1 and mp0 in saturation, VV at VDD and no body effect:
+At the latch's metastable point the footer is in triode and both latch devices are saturated (equations (1) and (2)):
 
-    I = beta_f ((VDD - Vth_f) V(SM) - V(SM)^2 / 2) = beta_n / 2 (Vm - V(SM) - Vth_n)^2 = beta_p / 2 (VDD - Vm - |Vth_p|)^2
+    I = beta_f ((VDD - Vth_f) V(SM) - V(SM)^2 / 2) = beta_n / 2 (Vm - V(SM) - Vth_n)^2 = beta_p / 2 (VDD - Vm - Vth_p)^2
 
-With the fitted parameters this gives Vm = 0.47 V, V(SM) = 14 mV and 24 uA per side, an overdrive of 0.17 V for mn1 and 0.38 V for mp0, and gm_n = 0.28 mS and gm_p = 0.13 mS. The weak latch PMOS set the current there.
+For the chosen record this gives Vm = 0.51 V at tt, 0.46 V at ss_1v08_125 and 0.48 V at ss_1v08_m55. Each pair is then referred to the input and summed in quadrature.
 
-The latch NMOS mn1 and mn3 (2.0 um / 0.26 um, WL = 0.52 um2) have sigma(Vth) = 3.9 / sqrt(0.52) = 5.4 mV per device. Their current-factor terms refer to the input as (Vov / 2) times the relative beta step. The mobility factor of 0.69% and the width term of 0.20% give 0.59 and 0.17 mV. Between L = 0.20 and 0.26 um the fits give dVth/dL = -0.62 mV/nm and d(beta)/beta/dL = -0.30 %/nm, so the 2 nm of L move Vth by 1.2 mV and beta by 0.59%, which partly cancel to 0.76 mV at the input. That is 5.5 mV per device and 7.8 mV for the pair, with the latch NMOS gate taken as the input node as in a conventional latch.
-
-The DEQ lowers this figure. The reference explains it with equations (1) and (2). In a conventional latch the sources of mn1 and mn3 sit wherever the last cycle left them, so the devices enter the sense with a large Vds in saturation (equation (2)), where a step of Vth changes the current at once. The DEQ PMOS hold Vds at 0 while SAE is low, so both devices start from the corner of equation (1) where Ids is small for either sign of the Vth step, and the split on SO and SOB acts before the mismatch does. We do not model this and take the factor from Table 1. A 5% length step on mn1 and mn3 costs 16 mV in the conventional latch and 9 mV with DEQ (cases 1 and 7), and a 5% width step costs 3 mV and 0 mV (case 2). We therefore scale the pair figure by 9/16 to 4.4 mV. This is an estimate, and the offset bench with lp_sa_conv will measure the ratio in this kit.
-
-The latch PMOS mp0 and mp2 (1.2 um / 0.26 um, WL = 0.31 um2) have sigma(Vth) = 2.2 / sqrt(0.31) = 3.9 mV per device. The mobility factor (0.59%), the width term (0.33%) and the length term (0.77%, the PMOS Vth hardly moves with L) add to 1.0% of beta, or 1.9 mV at the PMOS overdrive. That is 4.4 mV per device and 6.2 mV per pair. The PMOS conduct only once SO and SOB have fallen by a threshold, and at the metastable point they carry gm_p / (gm_n + gm_p) = 0.31 of the decision. The PMOS pair thus adds 1.9 mV at the input. This weight is an estimate too. Table 1 (cases 4 and 9) gives 1 to 2 mV for a 5% step on the latch PMOS, in line with a small weight.
-
-Both pairs are drawn at L = 0.26 um for area, at little cost in drive (see the fits above). The NMOS width sets the offset of the largest term, and every fF of gate on SO costs 1.4 fJ per sense. The gates of mn3 and mp2 are 2.2 and 1.5 fF of C(SO) (nodes.ss_125).
-
-## Footers
-
-When SAE rises, the footers mn4 and mn5 (2.0 um / 0.20 um) are in saturation and pull SM and SMB down.
-
-| corner | footer at Vgs = Vds = VDD | latch NMOS at Vgs = Vds = VDD | footer in triode, 1 / (beta_f (VDD - Vth_f)) |
-|---|---|---|---|
-| tt | 750 uA | 680 uA | 590 Ohm |
-| ss 1.08 V 125 C | 400 uA | 360 uA | 970 Ohm |
-| ss 1.08 V -55 C | 480 uA | 470 uA | 670 Ohm |
-
-Currents are 2 um times id_b_n20 and id_b_n26 of square_law at each corner. Each footer carries at least the full current of its latch NMOS, so it does not limit the regeneration, and at the metastable current SM stays within 14 mV of VSS at tt.
-
-A footer mismatch makes SM fall at a different rate from SMB, which acts on the source of the latch NMOS. We write this as
-
-    dV_in = k_f dI_f / I_f,   dI_f / I_f = 2 dVth / (VDD - Vth_f) together with dbeta / beta
-
-Per device, sigma(Vth) = 3.9 / sqrt(0.40) = 6.2 mV gives 1.4% at gm/I = 2.3 /V (tt). The mobility factor (0.79%), the width term (0.20%) and the length term (0.29%, Id at VDD moves by -0.15 %/nm near 0.20 um) bring this to 1.65% per device and 2.3% per pair. The factor k_f is read from Table 1 (case 3). A 5% footer width step moves the DEQ latch from 35 to 45 mV, so k_f = 0.2 V, and the footers add 4.7 mV at tt. That factor is the weakest link of the offset estimate. If the latch decided only once SM had fallen by a full NMOS threshold, k_f would be about 0.45 V and the footers alone would add 10.5 mV. Table 1 ranks the footers as the worst pair of the DEQ latch (cases 3 and 8, 10 and 17 mV over the mismatch-free case).
-
-The length of 0.20 um comes from offset. At 0.13 um the same width has WL = 0.26 um2 and gm/I = 2.5 /V, and the footer term rises to 6.2 mV (8.3 mV in total) for 7% more current. At 0.26 um the footer current falls to that of the latch NMOS (680 uA at tt) and leaves no margin.
-
-## Offset sum
-
-| pair | W / L (um) | per device | referral to the input | sigma at the input, tt |
+| pair | per device | referral | at tt | at ss_1v08_m55 |
 |---|---|---|---|---|
-| latch NMOS mn1, mn3 | 2.0 / 0.26 | 5.4 mV Vth, 0.59, 0.17 and 0.76 mV from factor, W and L | 1 (conventional), times 9/16 with DEQ (Table 1) | 4.4 mV |
-| latch PMOS mp0, mp2 | 1.2 / 0.26 | 3.9 mV Vth, 1.9 mV from beta | gm_p / (gm_n + gm_p) = 0.31 | 1.9 mV |
-| footers mn4, mn5 | 2.0 / 0.20 | 1.65% of current | k_f = 0.2 V (Table 1, case 3) | 4.7 mV |
-| DEQ PMOS mp4a, mp4b | 0.5 / 0.13 | 2.4% of on-resistance | 0.08 V (Table 1, case 6, 4 mV for 5%) | 2.7 mV |
-| pass PMOS mp1, mp3 | 1.0 / 0.13 | 2.0% of on-resistance | at most 0.02 V (Table 1, case 5, 0 to 1 mV for 5%) | 0.6 mV |
-| sum in quadrature | | | | 7.2 mV |
+| latch NMOS, 2.0 / 0.26 um | sigma(Vth) = 3.9 mV um / sqrt(WL), current factor and width terms times Vov / 2, the 2 nm length step through dVth/dL and dbeta/dL of the fit | sqrt(2) times 0.86 | 6.65 mV | 6.62 mV |
+| latch PMOS, 1.2 / 0.13 um | as above with 2.2 mV um | gm_p / (gm_n + gm_p) | 3.63 mV | 3.16 mV |
+| footers, 2.0 / 0.20 um | 2 sigma(Vth) / (VDD - Vth_f) with the current factor | 0.2 V | 4.61 mV | 5.93 mV |
+| DEQ PMOS, 0.3 / 0.13 um | on-resistance: sigma(Vth) / (VDD - Vth_p), factor, width and length | 0.08 V | 3.37 mV | 3.68 mV |
+| pass PMOS, 0.6 / 0.13 um | as for the DEQ | 0.02 V | 0.64 mV | 0.69 mV |
+| sum | | | 9.51 mV | 10.15 mV |
 
-For the DEQ and pass PMOS, which sit in triode at Vgs = -VDD, the Vth term is dVth / (VDD - |Vth_p|) of the on-resistance (1.0% and 0.73% per device), and the mobility factor (1.3% and 0.92%), the width term (0.80% and 0.40%) and the length term (1.5%, beta goes with 1/L) are added in quadrature.
+The shorter latch PMOS raise the PMOS term from 1.9 to 3.6 mV against the starting sizes, and the narrower DEQ PMOS raise theirs from 2.7 to 3.4 mV. The latch NMOS and the footers keep their size, because any smaller one takes the sum over 10.5 mV in this model.
 
-The same sum at ss, 1.08 V is 7.6 mV at 125 C and 8.1 mV at -55 C. The footer term grows there (5.1 and 5.9 mV) because gm/I of the footer rises as VDD - Vth_f shrinks. All three figures meet the budget of 10.5 mV, with k_f = 0.2 V. With k_f at its upper end the tt sum is 12 mV and misses. Capacitance differences of SO and SM are systematic and belong to the offset_systematic row, not to this sum.
+The systematic offset comes from the difference in capacitance between each node and its mirror. SO must fall by a PMOS threshold before the latch PMOS regenerate, and SM by an NMOS threshold before mn1 conducts, so a difference dC moves the trip point by about
 
-## Pass PMOS
+    dV(SO) = Vth_p dC / C(SO)                       = 27.2 mV per fF at tt
+    dV(SM) = Vth_n dC / C(SM) gm_n / (gm_n + gm_p)  = 28.5 mV per fF at tt
 
-The latch split lags the bitline split by the bitline slope times R(mp1)(C(SO) + C(SM)), because while SAE is low mp4a hangs SM on SO. We take the capacitance from nodes.ss_125, with SO and SM driven together and SOB and SMB held, which is how the node moves while one bitline falls. Wiring is ignored here.
-
-| node | device terminal | kind | C at ss 1.08 V 125 C |
-|---|---|---|---|
-| SO | mp1 drain | junction, channel on | 0.92 fF |
-| SO | mp0 drain | junction | 0.78 fF |
-| SO | mn1 drain | junction | 1.3 fF |
-| SO | mp4a source | junction, channel on | 0.64 fF |
-| SO | mn3 gate | gate, off | 2.2 fF |
-| SO | mp2 gate | gate, off | 1.5 fF |
-| SO | inverter gates (mpqb, mnqb) | gate | 1.8 fF |
-| SO | total (c_so) | | 9.1 fF |
-| SM | mn1 source | junction | 1.4 fF |
-| SM | mn4 drain | junction | 1.2 fF |
-| SM | mp4a drain | junction, channel on | 0.64 fF |
-| SM | four end dummies of mn1, both terminals on SM | junction | 3.5 fF |
-| SM | total (c_sm) | | 6.8 fF |
-
-The off gates give less than the 1 um devices of square_law suggest (1.5 fF/um for an NMOS at L = 0.26 um), because at precharge their sources and drains sit at VDD over a grounded bulk. R(mp1) at Vds = 0 is 2.7 kOhm (nodes.ss_125, r_mp1), close to the 2.9 kOhm um at 50 mV of square_law.ss_125.
-
-    R(mp1) (C(SO) + C(SM)) = 2.7 kOhm x 15.9 fF = 43 ps
-
-This misses the budget of 25 ps by a factor of 1.7 (tau_lag of nodes.ss_125). It is 29 ps at tt and 36 ps at ss -55 C. With the other capacitances as they are, mp1 would need a width of about 1.8 um, since 0.92 fF of its own drain grows with it. The shorted end dummies of mn1 put 3.5 fF, more than half of C(SM), on SM. With those dummies on VSS, 1.4 um would do, and 1.7 um with the target wiring of 2 fF on SO and 1 fF on SM added back. These widths are hand results for the sizing module and are not applied to sizing.py.
-
-## DEQ PMOS
-
-The DEQ PMOS only have to bring SM back to SO while SAE is low. After a sense, SM and SMB are at VSS. When SAE falls, mp4a (0.5 um / 0.13 um) first charges C(SM) in saturation, at half of id_b_p13, until SM is within a threshold of SO, and then settles with the time constant of its on-resistance.
-
-| corner | R(mp4a) | R C(SM) | saturated phase | within 1% (saturated phase plus 5 R C) |
-|---|---|---|---|---|
-| tt | 3.9 kOhm | 26 ps | 23 ps | 150 ps |
-| ss 1.08 V 125 C | 5.8 kOhm | 39 ps | 40 ps | 240 ps |
-| ss 1.08 V -55 C | 5.0 kOhm | 33 ps | 50 ps | 220 ps |
-
-R is twice ron_p13 of square_law, C(SM) is c_sm of nodes at the same corner, and the saturated phase is C(SM) |Vth_p| over the saturated current. A residual that is the same on both sides does not move the trip point, so settling within 1% is ample. The SAE-low phase, precharge and bitline evaluation together, must therefore last at least about 0.25 ns at ss 125 C. The benches do not fix this phase yet, and the sense bench and the timer must hold SAE low at least that long.
-
-While a bitline falls, SM follows SO through the same R C of about 40 ps at ss 125 C, comparable to the pass lag. SM on the falling side then sits slightly above SO when SAE rises. This does not show in the offset bench, which holds its inputs, but the split bench will see it. A wider DEQ PMOS would shorten both times but adds capacitance to SO, SM and SAE.
-
-## Header
-
-The header mph (2.0 um / 0.13 um) has half the on-resistance of ron_p13, 0.99 kOhm at tt and 1.5 kOhm at ss 125 C. At the metastable point both latch PMOS draw 24 uA each, and VV drops by 47 mV at tt. That lowers the PMOS overdrive from 0.38 to 0.33 V, gm_p by 12%, and it lengthens the regeneration time constant by about 4%. The peak current comes after the decision, when one latch PMOS restores the node that stays high at full gate drive (1.2 um times id_b_p26, 120 uA at tt, 72 uA at ss 125 C). The drop is then 0.12 V at tt and 0.10 V at ss 125 C. The restore does not lie on the delay path, which runs through the falling node. The plan has no budget row for this drop, and we keep the header at 2.0 um.
-
-## Output inverters
-
-Each inverter (NMOS 0.5 um / 0.13 um, PMOS 1.0 um / 0.13 um) drives 10 fF plus its own drains, 11.2 fF in all (nodes.tt, c_qb). The output that counts for the delay rises, because its inverter sits on the falling latch node, so the PMOS drives it:
-
-    t_inv = C(QB) (VDD / 2) / Id_p(VDD) = 11.2 fF x 0.54 V / 120 uA = 50 ps at ss 1.08 V 125 C
-
-It is 47 ps at ss -55 C (130 uA) and 32 ps at tt. We add 30% for the slope of the falling latch node, which is a guess, and use 65 and 61 ps.
-
-The 10 fF load alone costs C VDD^2 = 14.4 fJ per sense at tt, and 16 fJ with the inverter's own drains. The two inverter gates put 1.9 fF on SO at tt, or 2.7 fJ.
+The floorplan predicts 6.571 against 6.544 fF on SO and SOB and 3.396 against 3.428 fF on SM and SMB, which gives 1.65 mV when both differences add.
 
 ## Delay
 
-The delay from SAE to the output at ss, 1.08 V is the footer turn-on, the regeneration from the 100 mV input to VDD/2 and the inverter.
+The delay at each corner is the sum of four parts:
 
-| part | how | ss 1.08 V 125 C | ss 1.08 V -55 C |
-|---|---|---|---|
-| footer turn-on | C(SM) Vth_n / I_f, plus 10 ps of SAE edge above its 50% point (guess) | 4.5 + 10 ps | 5.6 + 10 ps |
-| regeneration | tau ln(0.54 V / 0.1 V) = 1.7 tau, tau = C(SO) / (gm_n + gm_p) at the metastable point | tau = 37 ps, 62 ps | tau = 42 ps, 71 ps |
-| output inverter | t_inv with the 30% slope allowance | 65 ps | 61 ps |
-| total | | 140 ps | 150 ps |
+| part | equation | tt | ss_1v08_125 | ss_1v08_m55 |
+|---|---|---|---|---|
+| source | half the SAE edge plus C(SM) (VDD / 2) / Id_f(VDD) | 14.9 ps | 18.4 ps | 17.1 ps |
+| regeneration | tau ln((VDD / 2) / 100 mV), tau = C(SO) / (gm_n + gm_p) at the metastable point | 46.7 ps | 76.0 ps | 111.7 ps |
+| crossing | C(SO) (VDD / 2 - V_inv) / Id_n(VDD), with V_inv the inverter's threshold from equation (2) | -1.5 ps | -2.4 ps | -0.7 ps |
+| inverter | 1.3 C(Q) (VDD / 2) / Id_p(VDD), with 30% for the ramp of its gate | 27.5 ps | 43.3 ps | 41.2 ps |
+| total | | 87.5 ps | 135.4 ps | 169.3 ps |
 
-At ss 125 C the metastable point gives gm_n = 0.17 mS and gm_p = 0.081 mS, and at ss -55 C 0.15 and 0.068 mS, with C(SO) from nodes at each corner. The metastable gm is on the slow side, because the latch NMOS start the sense with a larger overdrive. Both totals meet the budget of 170 ps.
+C(SO) is 14.5 fF at tt (junctions of mp1, mp0, mn1 and mp4a, gates of mn3, mp2 and both inverter devices, and 6.57 fF of wiring), C(SM) 5.8 fF and C(Q) 11.2 fF. The 0.3 over 1.5 um inverter puts its threshold at 0.67 V at tt, above VDD/2, so the output starts to rise before the losing node reaches VDD/2 (the negative crossing), and its 1.5 um PMOS drives the 10 fF load in 27 ps. The latch PMOS at 0.13 um have less gate area on SO than those at 0.26 um, which shortens tau.
+
+The module has no term for the sag of the winning node. At ff_1v32_125 the winner of this record sags to 0.74 V on the extracted netlist, the other output stands at 0.143 V as the expected one crosses VDD/2, and the sense bench counts no delay there (doc/sense.md). The section Probes below has a record that avoids this.
 
 ## Energy
 
-The energy per sense at tt is the charge that VDD, BL and BLB supply to restore every node that swings. One of SO and SOB falls and is restored, both SM and SMB fall (the DEQ couples each to its own latch node, and both footers pull), and one output rises.
+Energy at tt is the swing of every node that a sense moves, with 5% for the current through both devices of a switching stage:
 
-| node | C at tt (nodes.tt) | E = C VDD^2 |
+    E = 1.05 (C(SO) + 2 C(SM) + C(Q)) VDD^2 = 1.05 (14.5 + 2 x 5.8 + 11.2) fF x 1.44 V^2 = 56.6 fJ
+
+SM counts twice because under the DEQ both SM and SMB fall to VSS and are pulled back to SO and SOB after every sense. The 10 fF load alone is 14.4 fJ and the wiring 1.44 (6.57 + 2 x 3.40) = 19.3 fJ, so 34 fJ of the 45 fJ budget is spent before any device. No record of the grid that meets the delay and offset budgets predicts less than 56 fJ. The smallest predicted energy in the grid, 49.1 fJ, belongs to a record with 1.2 um latch NMOS at 0.18 um, whose delay is 275 ps and offset 15 mV.
+
+## Latch-split lag
+
+    R(mp1) (C(SO) + C(SM)) = 4.74 kOhm x 20.4 fF = 96.7 ps at ss_1v08_125
+
+The narrow pass PMOS saves energy and SAE load and costs lag. `python3 -m ledger_pair.sizing trade` holds the chosen record and changes only the pass PMOS:
+
+| pass PMOS | lag at ss_1v08_125 | energy at tt | delay at ss_1v08_m55 | SAE gate load at tt |
+|---|---|---|---|---|
+| 0.6 um, 1 finger (chosen) | 96.7 ps | 56.6 fJ | 169.3 ps | 13.4 fF |
+| 1.0 um, 1 finger | 60.8 ps | 57.5 fJ | 172.3 ps | 14.7 fF |
+| 1.2 um, 2 fingers | 50.0 ps | 57.6 fJ | 174.7 ps | 15.1 fF |
+| 1.6 um, 2 fingers | 38.8 ps | 58.4 fJ | 177.6 ps | 16.4 fF |
+| 2.0 um, 2 fingers | 31.8 ps | 58.9 fJ | 179.7 ps | 17.6 fF |
+
+A wider pass PMOS adds its drain to SO, so the delay budget goes first, and no width of the grid brings the lag to 25 ps.
+
+doc/runs/latch_split drives BL down at the weakest cell's slope of 1.3 mV/ps and fires SAE when the bitline split reaches 90 mV (`make -C doc/runs/latch_split`, 2026-12-23, this record):
+
+| corner | view | latch split at SAE | share of the bitline split |
+|---|---|---|---|
+| tt | schematic | 38.1 mV | 0.42 |
+| tt | extracted | 29.3 mV | 0.33 |
+| ss_1v08_125 | schematic | 30.2 mV | 0.34 |
+| ss_1v08_125 | extracted | 22.5 mV | 0.25 |
+
+With the starting sizes the extracted share at ss_1v08_125 was about a third. The 72 mV latch-split floor would need a bitline split of about 290 mV at that share, above the 250 mV ceiling of the split row, so review:latch_split stays open.
+
+## Second simulations
+
+Each predicted figure was compared once with ngspice at tt on the schematic, with the predicted wiring added as capacitors (`make -C doc/runs/sizing_second -j3`, 2026-12-23, this record; its README has the runs and tests/test_sizing_second.py the checks of its script):
+
+| figure | predicted | simulated | ratio |
+|---|---|---|---|
+| delay at tt | 87.5 ps | 118.7 ps | 1.36 |
+| energy at tt | 56.6 fJ | 67.5 fJ | 1.19 |
+| offset sigma at tt, 40 seeds | 9.51 mV | 6.22 mV | 0.65 |
+| offset per fF on SO | 27.2 mV | 20.3 mV | 0.74 |
+| offset per fF on SM | 28.5 mV | 18.7 mV | 0.66 |
+| R(mp1)(C(SO) + C(SM)) at tt | 65.0 ps | 65.6 ps | 1.01 |
+
+All lie within a factor of 2. The delay is a third short, because the output stage is slower than the step-input estimate while its gate falls with the losing node. The offset comes out a third high, so the offset budget is the conservative side of the module and keeps the latch NMOS larger than the bench needs.
+
+## Wiring prediction
+
+ledger_pair/wiring.py follows each labelled net through the painted Metal1 to Metal4, vias and poly (poly over diffusion is the gate and is left out), and adds the capacitance to substrate of each layer's area and outline, the overlap with every other shape above or below, and the sidewall capacitance to the nearest facing shape on each side, with the kit's nominal values. tests/test_wiring.py checks a lone wire and a wire with one neighbour against the hand sums.
+
+| net | predicted | extracted (sign-off run of this tree) | ratio |
+|---|---|---|---|
+| SO | 6.57 fF | 6.14 fF | 0.93 |
+| SOB | 6.54 fF | 6.14 fF | 0.94 |
+| SM | 3.40 fF | 3.07 fF | 0.90 |
+| SMB | 3.43 fF | 3.08 fF | 0.90 |
+
+With the starting sizes the same prediction gave 6.70 and 3.34 fF against 6.33 and 3.04 fF extracted. Both SO rows (3 fF) and both SM rows (1.5 fF) stay missed.
+
+## Extracted results of the chosen record
+
+From the whole sign-off run of this tree (`signoff run signoff/readpath.toml`, signoff 1.6c, 2026-12-23):
+
+| row | starting sizes | chosen record |
 |---|---|---|
-| SO or SOB | 9.2 fF | 13 fJ |
-| SM and SMB | 2 x 6.5 fF | 19 fJ |
-| Q or QB, with the 10 fF load | 11.2 fF | 16 fJ |
-| total, node capacitance | | 48 fJ |
+| delay at ss_1v08_m55 / ss_1v08_125 | 218.7 / 224.3 ps | 190.5 / 185.0 ps |
+| delay at ff_1v32_125 | none (other output 0.148 V) | none (other output 0.143 V) |
+| energy at tt | 58.9 fJ | 56.3 fJ |
+| offset sigma, 40 seeds | 6.4 to 7.2 mV | 8.05 to 8.51 mV |
+| systematic offset | 0.58 to 0.82 mV | 0.30 mV at tt |
+| area | 116.48 um2 | 116.48 um2 |
 
-The short-circuit current of the latch and the inverters is not in this table, and we guess it at 10%, which gives about 53 fJ. The starting values thus miss the budget of 45 fJ in node capacitance alone, and with the guessed short-circuit share they exceed the specification of 50 fJ too. The target wiring of the strip floorplan (2 fF on SO, 1 fF on SM and on SMB) would add 5.8 fJ. The largest item that needs no resizing is the shorted end dummies of mn1 and mn3 on SM and SMB (2 x 3.4 fF, 9.7 fJ). With those on VSS the node capacitance comes to 38 fJ and the estimate to about 42 fJ without wiring.
+The delay row now holds at both ss, 1.08 V corners and fails only for want of a figure at ff_1v32_125. Energy stays 13% over its row.
 
-## Area
+## Probes
 
-Area is not a hand calculation here. The first floorplan of these sizes came out at 681 um2 against 30 um2 (lp_sa_deq.area_um2 of the signoff run of this tree), and the mirrored strip floorplan of a later step redraws it.
+Two records outside the module's choice were drawn, extracted and run through the sense bench at four corners (tt, ss_1v08_m55, ss_1v08_125, ff_1v32_125) in a scratch copy. Both take the latch NMOS to 0.16 um, after a schematic exploration in which a shorter latch NMOS kept the winning node higher. In this kit a shorter NMOS has a higher threshold (0.42 V at 0.13 um against 0.28 V at 0.26 um at tt), so mn1 lets go of the winning node sooner.
+
+| record | delay ss_1v08_m55 / ss_1v08_125 | other output at ff_1v32_125 | energy at tt |
+|---|---|---|---|
+| chosen | 190.5 / 185.0 ps | 0.143 V, no delay | 56.3 fJ |
+| latch NMOS 2.0 / 0.16 um, pass 2.0 um in 2 fingers | 188.6 / 177.5 ps | 0.082 V, 75.9 ps | 54.7 fJ |
+| latch NMOS 2.0 / 0.16 um, pass 0.6 um | 197.5 / 174.7 ps | 0.090 V, 71.5 ps | 52.1 fJ |
+
+Both would meet the delay row at the corners run, but the module does not pick them. Its offset model puts a 0.32 um2 latch NMOS over the 10.5 mV budget, and the second simulation shows that model a third high, and it has no equation for the sag. The offset of the probes and the 13 other corners were not run.
+
+## Search
+
+The grid varies the latch NMOS (1.2, 1.6 and 2.0 um at 0.15 to 0.26 um), the footer length (0.13, 0.15, 0.20 um), the latch PMOS length (0.13, 0.18, 0.26 um), the pass PMOS (0.4 to 2.0 um in one or two fingers), the DEQ PMOS (0.3 and 0.5 um) and four output inverters. Footer width follows the latch NMOS and header width the latch PMOS, because each shares its diffusion strip. A first pass takes the wiring and area of the strip rows from one floorplan for each strip geometry, and the 30 best records are then drawn whole. The score counts missed budgets first, then the sum of the misses as fractions of their limits, then energy. Area is left out of the score because no record of this floorplan reaches it. The whole search takes about 80 s.
+
+## Floorplan limits
+
+The layout generator (ledger_pair/sa_layout.py) takes every strip column, row height, row-end position and the ring from the record and the rule module. It refuses, naming the device and the rule, a record that it cannot draw:
+
+| device | what the strip floorplan draws |
+|---|---|
+| latch NMOS and PMOS | 4 fingers, two around the drain in each of two strips |
+| footers | 4 fingers, one on each side of the latch in each strip, at the latch NMOS finger width |
+| header | 8 fingers, one on each side of the latch in each PMOS strip, at the latch PMOS finger width |
+| pass PMOS | 1 or 2 fingers |
+| DEQ PMOS | 1 finger, in the pass PMOS diffusion when the finger widths are equal, else in its own |
+| output inverter | 1 or 2 fingers each, the PMOS at least as many as the NMOS, one length |
+| every device | a finger width that holds a contact (0.30 um), a length of at least 0.13 um, both on the 5 nm grid |
+
+tests/test_floorplan_records.py draws five records with different finger counts, lengths and finger widths and holds each to our own spacing, width, area and contact-to-gate checks and to the mirror test. All five passed the kit's DRC deck and LVS in scratch copies with the final generator (2026-12-23).
