@@ -1,12 +1,12 @@
 """Schematic of lp_sa_deq with the record's wiring, and any extra capacitor, inside the subcircuit."""
 
 import argparse
-import os
 import re
 import sys
-import tempfile
 import tomllib
 from pathlib import Path
+
+from ledger_pair.sizing import write_whole
 
 CELL = "lp_sa_deq"
 NETS = {"SO": "wiring_so_ff", "SOB": "wiring_so_ff", "SM": "wiring_sm_ff", "SMB": "wiring_sm_ff"}
@@ -81,18 +81,6 @@ def wired(text, path, devices, wires, extra):
     caps = [f"Cwire_{net.lower()} {net} VSS {wires[figure]:.6g}f" for net, figure in NETS.items()]
     caps += [f"Cextra_{net.lower()} {net} VSS {value:.6g}f" for net, value in extra]
     return "\n".join(body[:-1] + caps + body[-1:]) + "\n"
-
-
-def write_whole(path, text):
-    folder = os.path.dirname(os.path.abspath(path))
-    handle, temporary = tempfile.mkstemp(dir=folder, suffix=".tmp")
-    try:
-        with os.fdopen(handle, "w") as out:
-            out.write(text)
-        os.replace(temporary, path)
-    except OSError:
-        os.unlink(temporary)
-        raise
 
 
 def extra_cap(text):

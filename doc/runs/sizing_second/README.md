@@ -28,7 +28,7 @@ A positive offset means that BL must sit above BLB to read one, as the document 
 
 The repository's Makefile first brings the schematic netlists up to date. Each run gets its own folder under /tmp/sizing_second (RUN=... moves it) with the kit's .spiceinit, PDK=ihp-sg13g2 and one thread, and signoff sim runs its samples one at a time, so -j3 keeps at most three ngspice processes. The seven runs take about 40 s with -j3. compare.py then prints one row per figure and, not judged, the bench's source_ps and loser_ps beside the module's delay_source.tt and delay_source.tt + delay_regeneration.tt, the lag at ss beside the lag budget, and the signed shifts.
 
-The root Makefile rebuilds the netlists when a Python source changes but not when only the record does. If wired.py reports a size that differs from the record, `make -C /work/main -W ledger_pair/cells.py netlists` rebuilds them.
+The root Makefile rebuilds the netlists when a Python source or a sizing record changes. If wired.py reports a size that differs from the record, `make netlists` at the repository root brings them up to date.
 
 A record that lists only its devices has no figures to compare. `make -C doc/runs/sizing_second starting` writes the module's predictions for its devices into /tmp/sizing_second/starting.toml, and `make -C doc/runs/sizing_second -j3 RECORD=/tmp/sizing_second/starting.toml` compares against that file.
 
