@@ -22,11 +22,11 @@ Plan review
      - covered
    * - 2
      - The area row is likely out of reach.
-     - spec:area on every run. The first attempt came out at 681.0 um2, the strip floorplan at 116.48 um2 with the starting sizes and again with the sizing module's record (third attempt), against 30 um2, all recorded in the pending row and in the lp_sa_deq document, section Area attempts, which also shows that 42 gate pitches at the kit's minimum already take 32 um2 inside the ring.
+     - spec:area on every run. The first attempt came out at 681.0 um2, the strip floorplan at 116.48 um2 with the starting sizes and 111.94 um2 with the sizing module's record (third attempt), against 30 um2, all recorded in the pending row and in the lp_sa_deq document, section Area attempts, which also shows that 42 gate pitches at the kit's minimum already take 32 um2 inside the ring.
      - failing
    * - 3
      - The energy row had no budget.
-     - The sense bench (benches/sense.sp) draws 58.9 fJ a sense at tt on the extracted netlist against 50 fJ, and 55.9 fJ by hand from the node capacitance and the extracted wiring (doc/sense.md, sign-off run of this tree). Pending row readpath:spec:energy. With the sizing module's record the bench draws 56.3 fJ; the module predicts 56.6 fJ and finds no record of its grid under its 45 fJ budget that meets delay and offset (Sizing of lp_sa_deq, section Energy).
+     - The sense bench (benches/sense.sp) draws 58.9 fJ a sense at tt on the extracted netlist against 50 fJ, and 55.9 fJ by hand from the node capacitance and the extracted wiring (doc/sense.md, sign-off run of this tree). Pending row readpath:spec:energy. With the sizing module's record the bench draws 55.5 fJ. The module predicts 56.5 fJ and finds no record of its grid under its 45 fJ budget that meets delay and offset (Sizing of lp_sa_deq, section Energy).
      - failing
    * - 4
      - PD gating sat in the delay path.
@@ -118,7 +118,7 @@ Third review: the strip floorplan, the timer's word load and the floors
      - failing
    * - 20
      - The latch split lags more because mp4a hangs SM on SO.
-     - The sizing module predicts R(mp1)(C(SO) + C(SM)) for every record, and a transient of mp1 charging SO and SM agrees within 1% at tt (doc/sizing.md, section Second simulations). The chosen record misses the 25 ps budget at ss, 1.08 V, 125 C with 96.7 ps, and its latch holds a quarter of a ramped 90 mV split there on the extracted netlist (section Latch-split lag). The comparison with the split bench comes in step 6. Pending row review:latch_split.
+     - The sizing module predicts R(mp1)(C(SO) + C(SM)) for every record, and a transient of mp1 charging SO and SM agrees within 1% at tt (doc/sizing.md, section Second simulations). The chosen record misses the 25 ps budget at ss, 1.08 V, 125 C with 96.5 ps, and its latch holds a quarter of a ramped 90 mV split there on the extracted netlist (section Latch-split lag). The comparison with the split bench comes in step 6. Pending row review:latch_split.
      - failing
    * - 21
      - The replica fault would no longer fail the split row.

@@ -60,11 +60,14 @@ VIN = 0.1            # input of the delay row, V
 CLOAD = 10e-15       # load on Q and QB, F
 SAE_EDGE = 20e-12    # SAE edge of the sense bench, s
 
-# offset factors that no equation gives (doc/sizing.md, section Offset sum)
-DEQ_LATCH_SHARE = 0.86   # measured on a threshold step of mn1 (tests/test_skewed_latch.py)
-FOOTER_REFERRAL = 0.2    # V, Table 1 of the reference, case 3
-DEQ_REFERRAL = 0.08      # V, Table 1, case 6
-PASS_REFERRAL = 0.02     # V, Table 1, case 5
+# Offset factors that no equation gives, each measured with a threshold step at tt on
+# the schematic: the latch NMOS share by tests/test_skewed_latch.py, the referrals of
+# the footer, DEQ and pass devices by doc/runs/referral on the record of commit 150f5e3.
+# Table 1 of the reference had suggested 0.2, 0.08 and 0.02 V for the three.
+DEQ_LATCH_SHARE = 0.86
+FOOTER_REFERRAL = 0.174  # V
+DEQ_REFERRAL = 0.0118    # V
+PASS_REFERRAL = 0.0049   # V
 SHORT_CIRCUIT = 0.05     # share of the node energy drawn through both devices of a switching stage
 
 OFFSET_CORNERS = ("tt", "ss_1v08_125", "ss_1v08_m55")

@@ -1,4 +1,4 @@
-"""Tables of the sense, wake and offset figures for doc/sense.md, from the run folders of a sign-off run."""
+"""Tables of the sense, wake and offset figures for doc/sense.md and doc/offset.md, from the run folders of a sign-off run."""
 
 import argparse
 import csv
@@ -67,6 +67,27 @@ def cost(spec, corners):
     return lines
 
 
+def offset(spec):
+    """Systematic offset, sigma, mean less and plus three sigma, and the sigma of lp_sa_conv, per corner."""
+    values = rows(spec)
+    totals = {}
+    with open(spec / "values.csv", newline="") as handle:
+        for record in csv.DictReader(handle):
+            if record["row"] == "offset_total":
+                totals.setdefault(record["where"].split()[0], []).append(float(record["value"]))
+    lines = ["| corner | systematic | sigma | mean - 3 sigma | mean + 3 sigma | sigma, lp_sa_conv |",
+             "|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        pair = sorted(totals.get(corner, []))
+        cells = [values.get("offset_systematic", {}).get(corner), values.get("offset_sigma", {}).get(corner),
+                 pair[0] if len(pair) == 2 else None, pair[1] if len(pair) == 2 else None,
+                 values.get("conv_offset_sigma", {}).get(corner)]
+        digits = (2, 2, 1, 1, 2)
+        lines.append(f"| {corner} | " + " | ".join("none" if value is None else f"{value:.{places}f}"
+                                                  for value, places in zip(cells, digits)) + " |")
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("spec", nargs="?", default="build/signoff/readpath/spec",
@@ -83,6 +104,8 @@ def main(argv=None):
     print("\n".join(table(spec, "wake", "cload_10f_vdiff_0.09", WAKE)))
     print("\nCost of the DEQ\n")
     print("\n".join(cost(spec, ["tt", "ss_1v08_m55", "ss_1v08_125", "ff_1v32_m55"])))
+    print("\nOffset bench\n")
+    print("\n".join(offset(spec)))
     return 0
 
 

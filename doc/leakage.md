@@ -80,7 +80,7 @@ The header would leak 43 nA with VV at 0 V. In power-down VV settles 0.02 mV bel
 
 ## What each cut costs
 
-Leakage figures are for the path they cut, at ff 125 C, from cuts.ff_1v32_125 and cuts.ff_1v08_125. Delays are SAE at VDD/2 to Q at VDD/2 on the schematic, with a 100 mV input and 10 fF on each output, at ss 1.08 V (delay.ss_1v08_125 and delay.ss_1v08_m55). These runs leave out the wiring and the dummies, so only the change against the present cell in the same run counts. Area changes are hand estimates from the strip floorplan (gate pitch of 0.38 um plus the gate length, two footer fingers in each NMOS strip, two strips side by side in each row, cell height 8.0 um).
+Leakage figures are for the path they cut, at ff 125 C, from cuts.ff_1v32_125 and cuts.ff_1v08_125. Delays are SAE at VDD/2 to Q at VDD/2 on the schematic, with a 100 mV input and 10 fF on each output, at ss 1.08 V (delay.ss_1v08_125 and delay.ss_1v08_m55). These runs leave out the wiring and the dummies, so only the change against the present cell in the same run counts. The present cell of these runs has the starting sizes. Area changes are hand estimates from the strip floorplan (gate pitch of 0.38 um plus the gate length, two footer fingers in each NMOS strip, two strips side by side in each row, cell height 8.0 um).
 
 | cut | path, 1.32 V / 1.08 V | delay, 125 C / -55 C | area (hand estimate) | other cost |
 |---|---|---|---|---|
@@ -104,7 +104,7 @@ Longer footers do not help. The NMOS off-current in this kit rises with length o
 | off, ff 1.08 V 125 C (nA) | 11.6 | 21.2 | 37.3 | 59.4 | 70.7 | 87.8 | 94.7 |
 | on at Vgs = Vds = VDD, ss 1.08 V 125 C (uA) | 409 | 402 | 383 | 345 | 321 | 269 | 230 |
 
-A shorter footer is therefore the cheap cut. At 0.13 um it leaks a third of the present footer and is about as fast, and the price is offset. The length of 0.20 um was chosen for offset, and the hand estimate of Sizing of lp_sa_deq (section Footers) puts the footer term at 6.2 mV instead of 4.7 mV and the total sigma at tt at 8.3 mV instead of 7.2 mV, still inside 10.5 mV.
+A shorter footer is therefore the cheap cut. At 0.13 um it leaks a third of the present footer and is about as fast, and the price is offset. The sizing module's record took this cut: its 0.13 um footers bring the cell to 74.2 and 63.7 nA at ff, 125 C (sign-off run of this tree), against 118.1 and 103.8 nA with the starting sizes, and its offset sigma stayed at 6.4 to 7.3 mV on the extracted netlist (doc/offset.md). The length of 0.20 um was chosen for offset, and the first hand estimate of the starting sizes puts the footer term at 6.2 mV instead of 4.7 mV and the total sigma at tt at 8.3 mV instead of 7.2 mV, still inside 10.5 mV.
 
 The inverter PMOS path can be cut by a longer PMOS, which costs output drive directly, or by taking the inverter sources from VV, so that the off header sits in series with them. VV then settles at 1.28 V and the path drops to 12.4 nA, but the rising output draws its current through the header.
 

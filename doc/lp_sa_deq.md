@@ -23,7 +23,7 @@ Device names follow Table 1 of the reference. Sizes come from the sizing record 
 | mp1, mp3 | pass PMOS | BL to SO, BLB to SOB | SAE | 0.6 / 0.13 | 1 |
 | mp0, mp2 | latch PMOS | VV to SO, VV to SOB | SOB, SO | 1.2 / 0.13 | 4 |
 | mn1, mn3 | latch NMOS | SO to SM, SOB to SMB | SOB, SO | 2.0 / 0.26 | 4 |
-| mn4, mn5 | footers | SM, SMB to VSS | SAE | 2.0 / 0.20 | 4 |
+| mn4, mn5 | footers | SM, SMB to VSS | SAE | 2.0 / 0.13 | 4 |
 | mp4a, mp4b | DEQ PMOS | SO to SM, SOB to SMB | SAE | 0.3 / 0.13 | 1 |
 | mph | header | VDD to VV | PD | 2.4 / 0.13 | 8 |
 | mpq, mnq | inverter | SOB to Q | SOB | 1.5 / 0.13, 0.3 / 0.13 | 2, 1 |
@@ -140,9 +140,9 @@ The area row is 30 um2. All three attempts are recorded in its pending row.
 |---|---|---|---|
 | 1 | two PMOS rows over two NMOS rows, one Metal2 track a net in routing channels, Metal3 jumpers | 681.0 um2 | sign-off run of commit a8dee42 |
 | 2 | mirror-symmetric strips with the starting sizes | 116.48 um2 | sign-off run of commit 2aea215 |
-| 3 | the same strips drawn from the sizing module's record (doc/sizing.md) | 116.48 um2 | sign-off run of this tree |
+| 3 | the same strips drawn from the sizing module's record (Sizing of lp_sa_deq) | 111.94 um2 | sign-off run of this tree |
 
-The third attempt shortens the latch PMOS and narrows the pass, DEQ and inverter NMOS, but the strips keep the 0.5 um latch NMOS fingers that the offset budget asks for, and the 0.75 um fingers of the 1.5 um inverter PMOS set the height of the P rows at the row ends. Of the records that the generator drew during the sizing, the smallest came to 104.9 um2 (1.2 um latch NMOS at 0.13 um, every device at its minimum), which misses the offset and delay budgets.
+The third attempt shortens the latch PMOS and the footers and narrows the pass, DEQ and inverter NMOS, but the strips keep the 0.5 um latch NMOS fingers that the offset budget asks for, and the 0.75 um fingers of the 1.5 um inverter PMOS set the height of the P rows at the row ends. Of the records that the generator drew during the sizing, the smallest came to 104.9 um2 (1.2 um latch NMOS at 0.13 um, every device at its minimum), which misses the offset and delay budgets.
 
 No floorplan of this circuit and ring reaches 30 um2. The plan's matched set needs the latch NMOS and PMOS as four fingers each in a cross-quad, the footers and header beside them, a dummy at each of the eight strip ends, the pass and DEQ PMOS and two inverters, at least 42 gates in all. At the kit's minimum a contacted gate takes 0.16 um of contact, twice 0.11 um to the gate and a 0.13 um gate, 0.51 um of row. The fewest rows are one NMOS and one PMOS row of 21 gates each, 10.9 um long with their end contacts. Between them the NWell rules (NW.c and NW.d, 0.31 um each) leave 0.62 um, and the rows themselves are at least 0.30 um high for a contact. Inside the 0.36 um p+ ring a PMOS row needs 0.55 um to the ring (NWell to p+ tap 0.24 um and P+ enclosure 0.31 um) and an NMOS row 0.21 um. That box is 12.0 um by 2.7 um, 32 um2, with no wiring, no gate contacts outside the NWell gap and no NWell tap. Any floorplan that routes the cell lies above that.
 

@@ -47,52 +47,52 @@ This was checked at seed 1 on the schematic netlists (76 instances) and the extr
 
 ## Results
 
-From the sign-off run of this tree (`signoff run signoff/readpath.toml`, signoff 1.6c, 2026-12-22, build/signoff/readpath/spec/values.csv), on the extracted netlists of the mirror-symmetric strip floorplan (doc/lp_sa_deq.md). The sigma and the mean plus and minus three sigma come from the same 40 seeds at each corner. Figures in mV.
+From the sign-off run of this tree (`signoff run signoff/readpath.toml`, signoff 1.6c, 2026-12-23, build/signoff/readpath/spec/values.csv, tabulated by `python3 doc/runs/tables/tables.py`), on the extracted netlists of the strip floorplan drawn from the sizing module's record (Sizing of lp_sa_deq, section The chosen record). The sigma and the mean plus and minus three sigma come from the same 40 seeds at each corner. Figures in mV.
 
 | corner | systematic | sigma | mean - 3 sigma | mean + 3 sigma | sigma, lp_sa_conv |
 |---|---|---|---|---|---|
-| tt | 0.70 | 6.7 | -19.0 | 21.0 | 10.0 |
-| ff_1v32_m55 | 0.79 | 6.9 | -19.5 | 21.6 | 10.0 |
-| fs_1v32_m55 | 0.78 | 6.7 | -19.2 | 21.2 | 10.0 |
-| sf_1v32_m55 | 0.77 | 6.8 | -19.3 | 21.3 | 9.8 |
-| ss_1v32_m55 | 0.75 | 6.7 | -19.0 | 21.0 | 9.7 |
-| ff_1v32_125 | 0.82 | 7.2 | -20.6 | 22.5 | 10.5 |
-| fs_1v32_125 | 0.82 | 7.1 | -20.2 | 22.2 | 10.3 |
-| sf_1v32_125 | 0.80 | 7.0 | -20.1 | 22.1 | 10.3 |
-| ss_1v32_125 | 0.79 | 6.8 | -19.4 | 21.3 | 10.0 |
-| ff_1v08_m55 | 0.61 | 6.5 | -18.6 | 20.4 | 9.8 |
-| fs_1v08_m55 | 0.60 | 6.5 | -18.6 | 20.4 | 9.7 |
-| sf_1v08_m55 | 0.58 | 6.5 | -18.5 | 20.5 | 9.4 |
-| ss_1v08_m55 | 0.59 | 6.6 | -18.7 | 20.8 | 9.4 |
-| ff_1v08_125 | 0.66 | 6.6 | -19.1 | 20.7 | 9.8 |
-| fs_1v08_125 | 0.66 | 6.6 | -18.9 | 20.6 | 9.7 |
-| sf_1v08_125 | 0.63 | 6.6 | -18.8 | 20.7 | 9.7 |
-| ss_1v08_125 | 0.62 | 6.4 | -18.3 | 20.1 | 9.5 |
+| tt | 0.36 | 6.51 | -17.8 | 21.2 | 10.79 |
+| ff_1v32_m55 | 0.48 | 6.64 | -18.2 | 21.6 | 10.29 |
+| fs_1v32_m55 | 0.42 | 6.68 | -18.3 | 21.7 | 10.49 |
+| sf_1v32_m55 | 0.41 | 6.66 | -18.3 | 21.6 | 10.25 |
+| ss_1v32_m55 | 0.40 | 6.87 | -18.8 | 22.4 | 10.37 |
+| ff_1v32_125 | 0.43 | 6.87 | -18.8 | 22.5 | 10.14 |
+| fs_1v32_125 | 0.40 | 6.64 | -18.0 | 21.8 | 10.21 |
+| sf_1v32_125 | 0.39 | 6.72 | -18.4 | 21.9 | 10.35 |
+| ss_1v32_125 | 0.40 | 6.52 | -17.8 | 21.4 | 10.41 |
+| ff_1v08_m55 | 0.32 | 6.64 | -18.4 | 21.5 | 10.87 |
+| fs_1v08_m55 | 0.32 | 6.81 | -18.8 | 22.0 | 11.00 |
+| sf_1v08_m55 | 0.32 | 6.87 | -19.2 | 22.1 | 10.37 |
+| ss_1v08_m55 | 0.33 | 7.33 | -20.4 | 23.6 | 10.77 |
+| ff_1v08_125 | 0.31 | 6.43 | -17.7 | 20.9 | 9.88 |
+| fs_1v08_125 | 0.32 | 6.43 | -17.6 | 21.0 | 10.18 |
+| sf_1v08_125 | 0.32 | 6.37 | -17.6 | 20.7 | 10.06 |
+| ss_1v08_125 | 0.33 | 6.55 | -18.0 | 21.3 | 10.33 |
 
 | row | limit | worst | state |
 |---|---|---|---|
-| offset_sigma | at most 15 mV | 7.2 mV at ff_1v32_125 | met |
-| offset_sigma_floor (own) | at most 12 mV | 7.2 mV at ff_1v32_125 | met |
-| offset_total | -45 to 45 mV | 22.5 mV at ff_1v32_125 | met |
-| offset_systematic | -5 to 5 mV | 0.82 mV at ff_1v32_125, 0.70 mV at tt | met |
-| conv_offset_sigma (stretch) | none | 10.0 mV at tt, 10.5 mV at most | measured |
-| goal offset_gain | none | 1.39 (9.99 / 7.19 mV, as signoff takes the two rows) | computed |
+| offset_sigma | at most 15 mV | 7.33 mV at ss_1v08_m55 | met |
+| offset_sigma_floor (own) | at most 12 mV | 7.33 mV at ss_1v08_m55 | met |
+| offset_total | -45 to 45 mV | 23.6 mV at ss_1v08_m55 | met |
+| offset_systematic | -5 to 5 mV | 0.48 mV at ff_1v32_m55, 0.36 mV at tt | met |
+| conv_offset_sigma (stretch) | none | 10.79 mV at tt, 11.00 mV at most | measured |
+| goal offset_gain | none | 1.47 (as signoff takes the two rows) | computed |
 
-The mismatch sigma of 6.4 to 7.2 mV lies at and just under the bottom of the first hand estimate of the starting sizes, 7.2 to 12 mV, and it fell from 8.0 to 8.6 mV on the first floorplan. The strip floorplan cut the wiring of SO from 51.7 to 6.3 fF, which speeds up the latch, and the header grew from 2.0 to 2.4 um. The DEQ gains 39% over the conventional latch in sigma. The skewed-latch check (tests/test_skewed_latch.py) still gives lp_sa_deq 0.86 of the threshold step of lp_sa_conv on the schematic, where the hand estimate took 9/16. The sizing step will split the measured sigma by device pair.
+The mismatch sigma of 6.4 to 7.3 mV is close to the 6.4 to 7.2 mV of the starting sizes. The sizing module shortened the latch PMOS from 0.26 to 0.13 um, which raises their term, and the footers from 0.20 to 0.13 um. A first record with 0.20 um footers gave 7.9 to 8.5 mV in a sign-off run during this issue (commit 150f5e3), so the shorter footers lower the sigma on the extracted netlist. The module predicts 9.3 mV at tt and 10.06 mV at ss, 1.08 V, -55 C, 26 to 46% above the bench (Sizing of lp_sa_deq, section Second simulations). The DEQ gains 40% over the conventional latch in sigma. The skewed-latch check (tests/test_skewed_latch.py) gives lp_sa_deq 0.86 of the threshold step of lp_sa_conv on the schematic, where the first hand estimate took 9/16, and the module uses 0.86.
 
-The systematic offset is the layout's. Both schematics give under 0.001 mV. On the extracted netlist lp_sa_deq sits 0.58 to 0.82 mV positive and lp_sa_conv 1.02 to 1.40 mV positive (`signoff sim signoff/readpath.toml offset --samples 0`), within our target of 1 mV at tt for lp_sa_deq. On the first floorplan they were 4.9 to 7.5 mV and -10.5 to -17.6 mV. There SO coupled 7.2 fF to VDD and its mirror SOB only 2.3 fF. The symmetry test now holds every coupling of each pair against its mirror within 1% or 0.02 fF (doc/lp_sa_deq.md), and what is left comes from the two crossings at the axis.
+The systematic offset is the layout's. Both schematics give under 0.001 mV. On the extracted netlist lp_sa_deq sits 0.31 to 0.48 mV positive (0.58 to 0.82 mV with the starting sizes), within our target of 1 mV at tt. On the first floorplan it was 4.9 to 7.5 mV. There SO coupled 7.2 fF to VDD and its mirror SOB only 2.3 fF. The symmetry test now holds every coupling of each pair against its mirror within 1% or 0.02 fF (doc/lp_sa_deq.md), and what is left comes from the two crossings at the axis. The sizing module predicts 1.49 mV from the wiring difference that it reads on the floorplan, as the sum of both pairs' worst cases.
 
 ## The latch_nmos_longer fault
 
-The fault draws mn1 of lp_sa_deq 0.31 um long instead of 0.26 um, in both views (tests/faults/latch_nmos_longer.patch), and must fail offset_systematic. The layout draws each strip's gates from the device list, so only the NMOS part of the latch gates in the two side A strips grows. The offset with no mismatch, with and without the patch (`signoff sim signoff/readpath.toml offset --samples 0`, and `--schematic`, on a patched copy), in mV:
+The fault draws mn1 of lp_sa_deq 20% longer than its record, 0.31 um instead of 0.26 um with the present record, in both views (tests/faults/latch_nmos_longer.patch), and must fail offset_systematic. The layout draws each strip's gates from the device list, so only the NMOS part of the latch gates in the two side A strips grows. The strip columns take the longer gate, so DRC passes on the patched copy too. The offset with no mismatch on the extracted netlist, with and without the patch, in mV (the unpatched figures from the offset_systematic row of the sign-off run, the patched ones from the same run's fault copy under build/signoff/readpath/faults/latch_nmos_longer):
 
-| corner | extracted | extracted, patched | schematic | schematic, patched |
-|---|---|---|---|---|
-| tt | 0.70 | -8.75 | 0.00 | -19.9 |
-| ss_1v08_m55 | 0.59 | 2.54 | 0.00 | -5.2 |
-| ff_1v32_125 | 0.82 | -27.3 | 0.00 | -44.3 |
+| corner | extracted | extracted, patched |
+|---|---|---|
+| tt | 0.36 | -9.56 |
+| ss_1v08_m55 | 0.33 | 3.43 |
+| ff_1v32_125 | 0.43 | -29.5 |
 
-On the strip floorplan the patched layout fails the row at 13 of 17 corners and meets it only at ss_1v32_m55 and at fs, sf and ss at 1.08 V and -55 C. The sign-off run counts the catch. Of the three corners in the table, the schematic too moves least at ss_1v08_m55. In the patched copy DRC fails Cnt.f, because the wider gates come 25 nm closer to the contacts than the strip's column pitch allows, which the extraction ignores.
+The patched layout fails the row at 12 of 17 corners and meets it only at ss_1v32_m55 and at the four corners at 1.08 V and -55 C, where the offset stays within -4.5 to 3.4 mV. The sign-off run counts the catch. With the starting sizes the schematic moved by -19.9, -5.2 and -44.3 mV at these three corners under the patch. The schematic was not run on the present record.
 
 ## Single-device errors that no row catches
 

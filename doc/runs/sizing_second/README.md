@@ -34,27 +34,29 @@ A record that lists only its devices has no figures to compare. `make -C doc/run
 
 ## Results
 
-From `make -C doc/runs/sizing_second -j3` on 2026-12-23, with the record that `python3 -m ledger_pair.sizing choose` wrote from 4032 records of its grid (pass 0.6/0.13 um in one finger, latch PMOS 1.2/0.13 um, latch NMOS 2.0/0.26 um, footer 2.0/0.20 um, DEQ 0.3/0.13 um, output inverters 0.3/0.13 um NMOS and 1.5/0.13 um PMOS). Its wiring is 6.57 fF on SO and 3.40 fF on SM.
+From `make -C doc/runs/sizing_second -j3` on 2026-12-23, with the record that `python3 -m ledger_pair.sizing choose` wrote from 4032 records of its grid (pass 0.6/0.13 um in one finger, latch PMOS 1.2/0.13 um, latch NMOS 2.0/0.26 um, footer 2.0/0.13 um, DEQ 0.3/0.13 um, output inverters 0.3/0.13 um NMOS and 1.5/0.13 um PMOS). Its wiring is 6.54 fF on SO and 3.39 fF on SM.
 
 | figure | predicted | simulated | ratio | run |
 |---|---|---|---|---|
-| delay at tt, ps | 87.5 | 118.7 | 1.36 | sense |
-| energy at tt, fJ | 56.6 | 67.5 | 1.19 | sense |
-| offset sigma at tt, mV | 9.51 | 6.22 | 0.65 | sigma |
-| offset per fF on SO, mV/fF | 27.2 | 20.3 | 0.74 | offset.base, offset.so |
-| offset per fF on SM, mV/fF | 28.5 | 18.7 | 0.66 | offset.base, offset.sm |
-| R(mp1) (C(SO) + C(SM)) at tt, ps | 65.0 | 65.6 | 1.01 | lag.tt |
+| delay at tt, ps | 86.9 | 115.3 | 1.33 | sense |
+| energy at tt, fJ | 56.5 | 66.6 | 1.18 | sense |
+| offset sigma at tt, mV | 9.32 | 7.40 | 0.79 | sigma |
+| offset per fF on SO, mV/fF | 27.3 | 20.5 | 0.75 | offset.base, offset.so |
+| offset per fF on SM, mV/fF | 28.6 | 18.6 | 0.65 | offset.base, offset.sm |
+| R(mp1) (C(SO) + C(SM)) at tt, ps | 64.8 | 65.5 | 1.01 | lag.tt |
 
 Every figure lies within the factor of 2. The figures that are not judged:
 
 | figure | module | simulated | run |
 |---|---|---|---|
-| source fall after SAE, ps | 14.9 (delay_source.tt) | 12.9 (source_ps) | sense |
-| loser fall after SAE, ps | 61.6 (source + regeneration) | 46.4 (loser_ps) | sense |
-| lag at ss, 1.08 V, 125 C, ps | 96.7 (lag budget) | 99.0 | lag.ss_1v08_125 |
+| source fall after SAE, ps | 14.6 (delay_source.tt) | 12.5 (source_ps) | sense |
+| loser fall after SAE, ps | 60.9 (source + regeneration) | 44.0 (loser_ps) | sense |
+| lag at ss, 1.08 V, 125 C, ps | 96.5 (lag budget) | 98.8 | lag.ss_1v08_125 |
 | offset with wiring and no mismatch, mV | | 0.000 | offset.base |
-| shift per fF on SO, mV/fF | | -20.3 | offset.so |
-| shift per fF on SM, mV/fF | | -18.7 | offset.sm |
-| SM at 63% of the step, ps | | 113.9 at tt, 174.7 at ss | lag.tt, lag.ss_1v08_125 |
+| shift per fF on SO, mV/fF | | -20.5 | offset.so |
+| shift per fF on SM, mV/fF | | -18.6 | offset.sm |
+| SM at 63% of the step, ps | | 113.7 at tt, 174.4 at ss | lag.tt, lag.ss_1v08_125 |
 
-The lag is the closest figure, because the pass PMOS in deep triode behind a 100 mV step is the single RC stage that the module assumes. The module's delay is short by a third, and the parts show where. Up to the fall of the losing node the module gives 61.6 ps against 46.4 ps, so it is slow there. From there to Q at VDD/2 the bench takes 72 ps, against 26 ps for the crossing and the inverter in the module. The module's crossing is negative because it puts the inverter's threshold at 0.67 V, above VDD/2, and its inverter term takes a step on the gate with 30% added for the ramp. We read the difference as an output stage that is slower than this step-input estimate, since its gate falls no faster than the losing node. The offset sigma and both sensitivities come out 26 to 35% below the module, and both shifts are negative. Extra capacitance on SO or on SM lets SO stay high, so the amplifier then reads one down to a negative input.
+The lag is the closest figure, because the pass PMOS in deep triode behind a 100 mV step is the single RC stage that the module assumes. The module's delay is short by a quarter, and the parts show where. Up to the fall of the losing node the module gives 60.9 ps against 44.0 ps, so it is slow there. From there to Q at VDD/2 the bench takes 71 ps, against 26 ps for the crossing and the inverter in the module. The module's crossing is negative because it puts the inverter's threshold at 0.67 V, above VDD/2, and its inverter term takes a step on the gate with 30% added for the ramp. We read the difference as an output stage that is slower than this step-input estimate, since its gate falls no faster than the losing node. The offset sigma and both sensitivities come out 21 to 35% below the module, and both shifts are negative. Extra capacitance on SO or on SM lets SO stay high, so the amplifier then reads one down to a negative input.
+
+The first record of this issue (0.20 um footers, chosen with the referrals of Table 1 of the reference) gave 87.5 against 118.7 ps, 56.6 against 67.5 fJ, 9.51 against 6.22 mV, 27.2 against 20.3 and 28.5 against 18.7 mV/fF, and 65.0 against 65.6 ps.
