@@ -57,3 +57,9 @@ These are not part of CI, apart from the sweep at tt and the second reading of t
 | VV against the hand estimate, with the wake bench at tt | about 19 s | `make -C doc/runs/wake_vv` |
 | leakage paths, hand sum and cuts | about 6 s | `make -C doc/runs/leakage` |
 | single-device errors at tt, and at all 17 corners | about 9 s, about 110 s | `make -C doc/runs/single_device`, `make -C doc/runs/single_device -j2 every_corner` |
+| sizing search over 4032 records and writing both records | 84 s | `python3 -m ledger_pair.sizing choose` |
+| square-law fit at 4 corners, 9 lengths, 5 finger widths, 1, 2 and 4 fingers | 29 s | `python3 -m ledger_pair.square_law fit FILE` |
+| second simulations of the sizing module's figures | 34 s on two cores | `make -C doc/runs/sizing_second -j2` |
+| referral of a threshold step on the footer, DEQ and pass PMOS | 31 s | `make -C doc/runs/referral` |
+
+The last four rows were measured on 2026-12-23 with `taskset -c 6` (the second simulations with `taskset -c 2,3`), each once.

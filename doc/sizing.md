@@ -185,17 +185,31 @@ A first record, chosen with the Table 1 referrals, had 0.20 um footers and was s
 
 ## Probes
 
-Two records outside the module's choice were drawn, extracted and run through the sense bench at four corners (tt, ss_1v08_m55, ss_1v08_125, ff_1v32_125) in scratch copies. Both start from the first record (0.20 um footers) and take the latch NMOS to 0.16 um, after a schematic exploration in which a shorter latch NMOS kept the winning node higher. In this kit a shorter NMOS has a higher threshold (0.42 V at 0.13 um against 0.28 V at 0.26 um at tt), so mn1 lets go of the winning node sooner.
+Three records outside the module's choice were drawn, extracted and signed off in scratch copies (signoff 1.6c, 2026-12-23). All take the latch NMOS to 0.16 um, after a schematic exploration in which a shorter latch NMOS kept the winning node higher. In this kit a shorter NMOS has a higher threshold (0.42 V at 0.13 um against 0.28 V at 0.26 um at tt), so mn1 lets go of the winning node sooner. The first two started from the first record (0.20 um footers), the third from the chosen one.
 
-| record | delay ss_1v08_m55 / ss_1v08_125 | other output at ff_1v32_125 | energy at tt |
-|---|---|---|---|
-| chosen | 191.3 / 178.7 ps | 0.149 V, no delay | 55.5 fJ |
-| latch NMOS 2.0 / 0.16 um, pass 2.0 um in 2 fingers | 188.6 / 177.5 ps | 0.082 V, 75.9 ps | 54.7 fJ |
-| latch NMOS 2.0 / 0.16 um, pass 0.6 um | 197.5 / 174.7 ps | 0.090 V, 71.5 ps | 52.1 fJ |
+| record | delay ss_1v08_m55 / ss_1v08_125 | other output at ff_1v32_125 | energy at tt | run |
+|---|---|---|---|---|
+| chosen | 191.3 / 178.7 ps | 0.149 V, no delay | 55.5 fJ | whole sign-off |
+| first record, latch NMOS 0.16 um, pass 2.0 um in 2 fingers | 188.6 / 177.5 ps | 0.082 V, 75.9 ps | 54.7 fJ | whole sign-off |
+| first record, latch NMOS 0.16 um | 197.5 / 174.7 ps | 0.090 V, 71.5 ps | 52.1 fJ | sense bench at 4 corners |
+| chosen record, latch NMOS 0.16 um | 198.2 / 167.8 ps | 0.094 V, 67.2 ps | 51.2 fJ | whole sign-off |
 
-The first probe then went through a whole sign-off run in its scratch copy (signoff 1.6c, 2026-12-23). It met the delay row at all 17 corners (69.6 to 188.6 ps) and the wake row at all 17 (0.17 to 0.40 ns). Its offset sigma was 9.46 to 9.93 mV, and energy 54.7 fJ, leakage 131.7 nA and area 126.6 um2. It failed the own row cap_match_so_conv at 1.004 of its bound, because lp_sa_conv's SO coupled 1.274 fF to VSS against 1.294 fF on SOB. The second probe passed the symmetry test of both cells; it had no whole run.
+The last one is the best record found. It meets the delay row at all 17 corners (65.2 to 198.2 ps) and the wake row at all 17 (0.21 to 0.48 ns), and it passes every row that the chosen record passes. Its figures:
 
-The module picks neither. Its offset model puts a 0.32 um2 latch NMOS over the 10.5 mV budget, and it has no equation for the sag. A square-law estimate of the sag was tried during this issue: the winning node falls with the common mode until the losing node reaches the NMOS threshold. It gave the chosen record and the first probe the same sag within 6 mV at ff_1v32_125, where the bench shows 55 mV between them, so it was not added as a budget. The probes are where the next sizing step starts.
+- offset sigma 8.48 to 10.24 mV, against 12 mV for the own row;
+- systematic offset 0.29 to 0.46 mV;
+- 51.2 fJ at tt, still over the 50 fJ row;
+- SAE energy 12.5 fJ, leakage 74.2 nA and area 108.7 um2;
+- symmetry test at most 0.67 of its bound.
+
+Its delay at ss_1v08_m55 leaves 1.8 ps to the row. The first probe also met delay and wake at every corner, but it failed the own row cap_match_so_conv at 1.004 of its bound, because lp_sa_conv's SO coupled 1.274 fF to VSS against 1.294 fF on SOB.
+
+The module picks none of them, for two reasons.
+
+- **Offset.** It predicts 11.38 mV of offset sigma for the last probe at ss_1v08_m55, over its 10.5 mV budget. The bench shows 10.24 mV at the worst corner.
+- **Delay and energy.** It predicts 206.6 ps and 56.1 fJ for that probe, where the bench shows 198.2 ps and 51.2 fJ. The sag of the winning node is missing from both equations, and it costs the chosen record energy as well as the count at ff_1v32_125: the winner is restored after every sense.
+
+A square-law estimate of the sag was tried during this issue. It lets the winning node fall with the common mode until the losing node reaches the NMOS threshold. It gave the chosen record and the first probe the same sag within 6 mV at ff_1v32_125, where the bench shows 55 mV between them, so it was not added as a budget. Whether to hold the 10.5 mV budget or to take the last probe is a decision for the design review. The probes are where the next sizing step starts.
 
 ## Search
 
