@@ -145,7 +145,6 @@ def metastable(kit, corner, groups):
     p = kit.at(PMOS, corner, groups["latch_p"])
     f = kit.at(NMOS, corner, groups["footer"])
     beta_n, beta_p, beta_f = (fig.beta * groups[g][0] for fig, g in ((n, "latch_n"), (p, "latch_p"), (f, "footer")))
-    current = beta_p / 2 * (vdd / 2 - p.vth) ** 2
 
     def source(vm):
         # footer in triode carrying the PMOS current
@@ -191,7 +190,8 @@ def length_slopes(kit, model, corner, size):
 
 
 def beta_step(kit, model, corner, size):
-    """Relative sigma of the current factor of one device: mobility, width and length terms."""
+    """Relative sigma of the current factor from mobility and width, the sigma of L in um, and the
+    slopes of Vth and beta with L, for one device."""
     w, l, ng = size
     factor = mismatch.sigma_factor(model, w, l, library=kit.mismatch)
     width = mismatch.sigma_w(model, library=kit.mismatch) / w
@@ -313,7 +313,7 @@ def systematic(kit, groups, wires, deq=True):
 
 
 def floorplan(groups, deq=True, caps=None):
-    """Area in um2 and the wiring of SO and SM in fF, from the floorplan of the record."""
+    """Area in um2 and the wiring of SO, SOB, SM and SMB in fF, from the floorplan of the record."""
     cell = cell_of(groups, deq)
     paint = sa_layout.build(cell)
     wires = {net: wiring.wiring_ff(paint, net, caps) for net in ("SO", "SOB", "SM", "SMB")}

@@ -25,10 +25,14 @@ The sense, wake and leakage rows were measured on the tree of issue 13 (sense an
 
 ## Whole runs on two cores
 
-Measured on this machine restricted to two cores with `taskset`, on 2026-12-22.
+Measured on this machine restricted to two cores with `taskset`, on 2026-12-22 and, for the first row, 2026-12-23.
 
 | run | wall time | core time | command |
 |---|---|---|---|
+| whole CI, fresh clone, empty HOME, commit 769de4a (sizing module and record-driven floorplan) | 12 min 46 s | not measured | `taskset -c 2,3 .ci/run` (pip install, tests, clean build, sign-off), 2026-12-23 |
+| of that, the tests | 66 s | | `make test` |
+| of that, the spec group of the sign-off | 665 s | | |
+| of that, the faults group | 28 s | | |
 | whole CI, fresh clone, empty HOME, commit 7295504 (sense, wake and leakage benches) | 12 min 14 s | 22.4 min | `taskset -c 2,3 .ci/run` (pip install, tests, clean build, sign-off) |
 | of that, the tests | 56 s | | `make test` |
 | of that, the spec group of the sign-off | 641 s | | |
