@@ -126,3 +126,15 @@ def test_unknown_device_is_refused():
     sizes = dict(sizing.record_sizes(sizing.START, deq=False), mp4a=(0.3, 0.13, 1))
     with pytest.raises(cells.RecordError, match="unknown devices mp4a"):
         cells.sense_amp("lp_sa_conv", sizes)
+
+
+def test_record_keeps_the_pass_trade(chosen):
+    import tomllib
+    trade = tomllib.loads((sizing.DATA / "lp_sa_deq.toml").read_text())["trade"]
+    assert [(row["pass_w"], row["pass_ng"]) for row in trade] == sizing.PASS_TRADE
+    lags = [row["lag_ps"] for row in trade]
+    assert lags == sorted(lags, reverse=True)
+    chosen_row = next(row for row in trade if (row["pass_w"], row["pass_ng"]) == (chosen["pass"][0], chosen["pass"][2]))
+    assert chosen_row["energy_fj"] == pytest.approx(
+        next(entry["predicted"] for entry in tomllib.loads((sizing.DATA / "lp_sa_deq.toml").read_text())["budget"]
+             if entry["name"] == "energy"))

@@ -113,7 +113,7 @@ SM counts twice because under the DEQ both SM and SMB fall to VSS and are pulled
 
     R(mp1) (C(SO) + C(SM)) = 4.74 kOhm x 20.3 fF = 96.5 ps at ss_1v08_125
 
-The narrow pass PMOS saves energy and SAE load and costs lag. `python3 -m ledger_pair.sizing trade` holds the chosen record and changes only the pass PMOS:
+The narrow pass PMOS saves energy and SAE load and costs lag. The module records this trade in the record's [[trade]] entries, and `python3 -m ledger_pair.sizing trade` prints it: the chosen record with only the pass PMOS changed.
 
 | pass PMOS | lag at ss_1v08_125 | energy at tt | delay at ss_1v08_m55 | SAE gate load at tt |
 |---|---|---|---|---|
