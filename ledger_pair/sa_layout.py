@@ -55,14 +55,13 @@ def grid(device, value, what):
         raise LayoutError(f"{device.name}: {what} {value} um is not on the 5 nm grid") from None
 
 
-def row_columns(first, lengths, step=-1):
-    """Contact and gate centres of one diffusion row, from the contact at first outward."""
+def row_columns(first, lengths):
+    """Contact and gate centres of one diffusion row, from the contact at first leftward."""
     contacts, gates = [first], []
     for length in lengths:
-        near, far = (length - length // 2, length // 2) if step < 0 else (length // 2, length - length // 2)
-        gate = contacts[-1] + step * (CONTACT_TO_GATE + near)
+        gate = contacts[-1] - (CONTACT_TO_GATE + length - length // 2)
         gates.append(gate)
-        contacts.append(gate + step * (far + CONTACT_TO_GATE))
+        contacts.append(gate - (length // 2 + CONTACT_TO_GATE))
     return contacts, gates
 
 
@@ -108,7 +107,6 @@ class Geometry:
         self.w_inv_n = max(finger("mnq"), finger("mnqb"))
         self.w_inv_p = max(finger("mpq"), finger("mpqb"))
         self.ng_pass = device("mp1").ng
-        self.ng_inv_n = device("mnq").ng
         self.ng_inv_p = device("mpq").ng
 
         # strip columns, walked from the inner end outward: dummy, footer, latch,

@@ -107,8 +107,8 @@ def net_pieces(paint, label):
     return pieces
 
 
-def area_and_perimeter(rects, holes=()):
-    """Area and outline length (grid units) of the union of rects, less the union of holes."""
+def grid_cells(rects, holes=()):
+    """The union of rects less the union of holes on the grid of their edges: xs, ys and the filled cells."""
     xs = sorted({v for rect in list(rects) + list(holes) for v in (rect[0], rect[2])})
     ys = sorted({v for rect in list(rects) + list(holes) for v in (rect[1], rect[3])})
     inside = {}
@@ -118,6 +118,12 @@ def area_and_perimeter(rects, holes=()):
             cy = (ys[j] + ys[j + 1]) / 2
             covered = any(a[0] <= cx <= a[2] and a[1] <= cy <= a[3] for a in rects)
             inside[i, j] = covered and not any(h[0] <= cx <= h[2] and h[1] <= cy <= h[3] for h in holes)
+    return xs, ys, inside
+
+
+def area_and_perimeter(rects, holes=()):
+    """Area and outline length (grid units) of the union of rects, less the union of holes."""
+    xs, ys, inside = grid_cells(rects, holes)
     area = perimeter = 0
     for (i, j), filled in inside.items():
         if not filled:
@@ -131,17 +137,8 @@ def area_and_perimeter(rects, holes=()):
 
 def cells_of(rects, holes=()):
     """The union of rects less the union of holes, as disjoint rectangles."""
-    xs = sorted({v for rect in list(rects) + list(holes) for v in (rect[0], rect[2])})
-    ys = sorted({v for rect in list(rects) + list(holes) for v in (rect[1], rect[3])})
-    found = []
-    for i in range(len(xs) - 1):
-        cx = (xs[i] + xs[i + 1]) / 2
-        for j in range(len(ys) - 1):
-            cy = (ys[j] + ys[j + 1]) / 2
-            if any(a[0] <= cx <= a[2] and a[1] <= cy <= a[3] for a in rects) and \
-                    not any(h[0] <= cx <= h[2] and h[1] <= cy <= h[3] for h in holes):
-                found.append((xs[i], ys[j], xs[i + 1], ys[j + 1]))
-    return found
+    xs, ys, inside = grid_cells(rects, holes)
+    return [(xs[i], ys[j], xs[i + 1], ys[j + 1]) for (i, j), filled in inside.items() if filled]
 
 
 def overlap_area(a, b):
@@ -196,9 +193,9 @@ def coupling_ff(paint, pieces, caps):
                 area = sum(overlap_area(a, b) for a in cells for b in found)
                 total += area * r.GRID_UM ** 2 * caps[upper_lower]
         side_cap, offset = caps["sidewall", layer]
-        shapes = [(rect, True) for rect in cells] + [(rect, False) for rect in others.get(layer, [])]
+        shapes = cells + others.get(layer, [])
         for a in cells:
-            nearest = nearest_facing(a, [shape for shape, _ in shapes if shape != a])
+            nearest = nearest_facing(a, [shape for shape in shapes if shape != a])
             for (separation, length), shape in nearest.values():
                 if separation <= 0 or shape in cells:
                     continue
@@ -208,7 +205,8 @@ def coupling_ff(paint, pieces, caps):
 
 
 def wiring_ff(paint, label, caps=None):
-    """Capacitance to substrate of the net's metal and of its poly outside the diffusion, in fF."""
+    """Wiring of one net in fF: its metal, and its poly outside the diffusion, to substrate, plus its
+    overlap and sidewall coupling to every other shape."""
     caps = caps or read_caps()
     pieces = net_pieces(paint, label)
     diffusion = [tuple(rect) for kind, *rect in paint.rects if kind in DIFFUSION]

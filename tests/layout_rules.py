@@ -4,6 +4,7 @@ import math
 from collections import defaultdict
 
 from ledger_pair import rules as r
+from ledger_pair.wiring import area_and_perimeter
 
 SPACING = {"m1": r.M1_b, "m2": r.Mn_b, "m3": r.Mn_b, "m4": r.Mn_b, "poly": r.Gat_b, "active": r.Act_b}
 WIDTH = {"m1": r.M1_a, "m2": r.Mn_a, "m3": r.Mn_a, "m4": r.Mn_a, "poly": r.Gat_a, "active": r.Act_a}
@@ -44,15 +45,7 @@ def groups(rects):
 
 
 def union_area(rects):
-    xs = sorted({v for rect in rects for v in (rect[0], rect[2])})
-    ys = sorted({v for rect in rects for v in (rect[1], rect[3])})
-    total = 0
-    for i in range(len(xs) - 1):
-        for j in range(len(ys) - 1):
-            cx, cy = (xs[i] + xs[i + 1]) / 2, (ys[j] + ys[j + 1]) / 2
-            if any(a[0] <= cx <= a[2] and a[1] <= cy <= a[3] for a in rects):
-                total += (xs[i + 1] - xs[i]) * (ys[j + 1] - ys[j])
-    return total
+    return area_and_perimeter(rects)[0]
 
 
 def spacing_errors(paint):

@@ -76,7 +76,7 @@ For the chosen record this gives Vm = 0.51 V at tt, 0.46 V at ss_1v08_125 and 0.
 | pass PMOS, 0.6 / 0.13 um | as for the DEQ | 0.0049 V | 0.16 mV | 0.17 mV |
 | sum | | | 9.32 mV | 10.06 mV |
 
-The measured referrals take the DEQ and pass terms almost out of the sum, and the module spends that room on a shorter footer, which is faster and leaks less but has a larger term. The shorter latch PMOS raise their term from 1.9 to 3.6 mV against the starting sizes. The latch NMOS keep their size, because any smaller one takes the sum over 10.5 mV in this model. At the metastable point the square law gives the latch PMOS a weight of 0.42, and a 20 mV step on mp0 moves the trip point by 4.6 mV on the schematic, a weight of 0.23, so this term is pessimistic too (the first record's run of doc/runs/referral, by hand).
+The measured referrals take the DEQ and pass terms almost out of the sum, and the module spends that room on a shorter footer, which is faster and leaks less but has a larger term. The shorter latch PMOS raise their term from 1.9 to 3.6 mV against the starting sizes. The latch NMOS keep their size, because any smaller one takes the sum over 10.5 mV in this model. At the metastable point the square law gives the latch PMOS a weight of 0.42, and a 20 mV step on mp0 moves the trip point by 4.6 mV on the schematic, a weight of 0.23, so this term is pessimistic too. That step was a scratch run on the first record with the method of doc/runs/referral, which does not keep it.
 
 The systematic offset comes from the difference in capacitance between each node and its mirror. SO must fall by a PMOS threshold before the latch PMOS regenerate, and SM by an NMOS threshold before mn1 conducts, so a difference dC moves the trip point by about
 
