@@ -1,6 +1,8 @@
 # Build every view of the read-path cells into build/
 PYTHON ?= python3
-CELLS := lp_sa_deq lp_sa_conv
+SA_CELLS := lp_sa_deq lp_sa_conv
+COLUMN_CELLS := lp_bitcell lp_bl_precharge lp_column64
+CELLS := $(SA_CELLS) $(COLUMN_CELLS)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 SOURCES := $(wildcard ledger_pair/*.py) $(wildcard ledger_pair/data/*.toml)
@@ -27,9 +29,16 @@ build/netlist/%.spice: build/xschem/%.sch
 		-o ../netlist -N $*.spice $*.sch
 	@grep -q '^.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
-build/mag/%.mag: $(SOURCES)
+# the amplifiers and the column cells have their own layout writers
+$(SA_CELLS:%=build/mag/%.mag): build/mag/%.mag: $(SOURCES)
 	@mkdir -p build/mag
 	$(PYTHON) -m ledger_pair.sa_layout $* build/mag
+	cd build/mag && rm -f $*.mag $*.gds && magic -dnull -noconsole -rcfile $(MAGICRC) $*.tcl > $*.magic.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@, see build/mag/$*.magic.log"; exit 1; }
+
+$(COLUMN_CELLS:%=build/mag/%.mag): build/mag/%.mag: $(SOURCES)
+	@mkdir -p build/mag
+	$(PYTHON) -m ledger_pair.column_layout $* build/mag
 	cd build/mag && rm -f $*.mag $*.gds && magic -dnull -noconsole -rcfile $(MAGICRC) $*.tcl > $*.magic.log 2>&1
 	@test -s $@ || { echo "magic wrote no $@, see build/mag/$*.magic.log"; exit 1; }
 
@@ -52,11 +61,11 @@ signoff: all
 	signoff run signoff/readpath.toml
 
 check-guard-ring: layouts netlists
-	$(PYTHON) -m ledger_pair.guard_ring --gds 'build/gds/{cell}.gds' --netlist 'build/netlist/{cell}.spice' $(CELLS)
+	$(PYTHON) -m ledger_pair.guard_ring --gds 'build/gds/{cell}.gds' --netlist 'build/netlist/{cell}.spice' $(SA_CELLS)
 
 check-matching: all
-	signoff extract signoff/readpath.toml $(CELLS)
-	for cell in $(CELLS); do $(PYTHON) -m ledger_pair.cap_match build/extracted/$$cell.spice || exit 1; done
+	signoff extract signoff/readpath.toml $(SA_CELLS)
+	for cell in $(SA_CELLS); do $(PYTHON) -m ledger_pair.cap_match build/extracted/$$cell.spice || exit 1; done
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -106,9 +106,84 @@ def sense_amp(name="lp_sa_deq", sizes=None):
     return Cell(name, list(SA_PORTS), list(devices.values()) + strip_dummies(devices))
 
 
+# 6T tile: name: (role in the record, model, drain, gate, source, bulk)
+BITCELL_DEVICES = {
+    "mpgl": ("pass", NMOS, "BL", "WL", "Q", "VSS"),
+    "mpgr": ("pass", NMOS, "BLB", "WL", "QB", "VSS"),
+    "mpdl": ("pull_down", NMOS, "Q", "QB", "VSS", "VSS"),
+    "mpdr": ("pull_down", NMOS, "QB", "Q", "VSS", "VSS"),
+    "mpul": ("pull_up", PMOS, "Q", "QB", "VDD", "VDD"),
+    "mpur": ("pull_up", PMOS, "QB", "Q", "VDD", "VDD"),
+}
+BITCELL_PORTS = [Port("BL", "inout"), Port("BLB", "inout"), Port("WL", "input"),
+                 Port("VDD", "supply"), Port("VSS", "supply")]
+
+# precharge set: name: (model, drain, gate, source, bulk)
+PRECHARGE_DEVICES = {
+    "mprl": (PMOS, "BL", "PCB", "VDD", "VDD"),
+    "mprr": (PMOS, "BLB", "PCB", "VDD", "VDD"),
+    "mpeq": (PMOS, "BL", "PCB", "BLB", "VDD"),
+}
+PRECHARGE_PORTS = [Port("BL", "inout"), Port("BLB", "inout"), Port("PCB", "input"), Port("VDD", "supply")]
+
+COLUMN_ROWS = 64
+
+
+def checked_sizes(name, sizes, wanted):
+    missing = [key for key in wanted if key not in sizes]
+    extra = [key for key in sizes if key not in wanted]
+    if missing or extra:
+        raise RecordError(f"sizing record of {name}: "
+                          + "; ".join(part for part in (missing and f"no size for {', '.join(missing)}",
+                                                        extra and f"unknown devices {', '.join(extra)}") if part))
+    return sizes
+
+
+def bitcell_devices(sizes=None, row=None):
+    """The six devices of one tile; in a column, names and inner nets carry the row."""
+    if sizes is None:
+        sizes = read_record(RECORDS / "lp_bitcell.toml")
+    checked_sizes("lp_bitcell", sizes, ("pass", "pull_down", "pull_up"))
+    suffix = "" if row is None else f"_{row}"
+    rename = {} if row is None else {"Q": f"Q{row}", "QB": f"QB{row}", "WL": f"WL{row}"}
+    devices = []
+    for name, (role, model, d, g, s, b) in BITCELL_DEVICES.items():
+        d, g, s = (rename.get(net, net) for net in (d, g, s))
+        devices.append(Device(name + suffix, model, d, g, s, b, *sizes[role]))
+    return devices
+
+
+def bitcell(sizes=None):
+    return Cell("lp_bitcell", list(BITCELL_PORTS), bitcell_devices(sizes))
+
+
+def precharge_devices(sizes=None):
+    if sizes is None:
+        sizes = read_record(RECORDS / "lp_bl_precharge.toml")
+    checked_sizes("lp_bl_precharge", sizes, tuple(PRECHARGE_DEVICES))
+    return [Device(name, model, d, g, s, b, *sizes[name])
+            for name, (model, d, g, s, b) in PRECHARGE_DEVICES.items()]
+
+
+def precharge(sizes=None):
+    return Cell("lp_bl_precharge", list(PRECHARGE_PORTS), precharge_devices(sizes))
+
+
+def column(rows=COLUMN_ROWS, bitcell_sizes=None, precharge_sizes=None):
+    """lp_column64: the tiles of every row on one bitline pair, the precharge set on top."""
+    ports = [Port("BL", "inout"), Port("BLB", "inout"), Port("PCB", "input")]
+    ports += [Port(f"WL{row}", "input") for row in range(rows)]
+    ports += [Port("VDD", "supply"), Port("VSS", "supply")]
+    devices = [device for row in range(rows) for device in bitcell_devices(bitcell_sizes, row)]
+    return Cell(f"lp_column{rows}", ports, devices + precharge_devices(precharge_sizes))
+
+
 CELLS = {
     "lp_sa_deq": lambda: sense_amp("lp_sa_deq"),
     "lp_sa_conv": lambda: sense_amp("lp_sa_conv"),
+    "lp_bitcell": bitcell,
+    "lp_bl_precharge": precharge,
+    "lp_column64": column,
 }
 
 
