@@ -50,12 +50,17 @@ build/gds/%.gds: build/mag/%.mag
 
 # pictures of the layouts for the docs, committed with them
 KLAYOUT_LYP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
-PICTURES := $(CELLS:%=doc/%.png)
+WHOLE_PICTURES := $(filter-out doc/lp_column64.png,$(CELLS:%=doc/%.png))
+PICTURES := $(WHOLE_PICTURES) doc/lp_column64.png
 
 pictures: $(PICTURES)
 
-$(PICTURES): doc/%.png: build/gds/%.gds
+$(WHOLE_PICTURES): doc/%.png: build/gds/%.gds
 	$(PYTHON) -m ledger_pair.picture $* $< $@ --lyp $(KLAYOUT_LYP)
+
+# the column is 70 um tall, so only its lower strap and first rows are drawn
+doc/lp_column64.png: build/gds/lp_column64.gds
+	$(PYTHON) -m ledger_pair.picture lp_column64 $< $@ --lyp $(KLAYOUT_LYP) --width 700 --window=-0.3,-0.2,4.1,5.5
 
 signoff: all
 	signoff run signoff/readpath.toml

@@ -50,7 +50,7 @@ Plan review
      - covered
    * - 9
      - The bitcell tile fails DRC alone.
-     - lp_bitcell is never a signed-off cell. DRC and LVS of lp_column64 and lp_array16x2 (step 5).
+     - lp_bitcell is not in the cell list of signoff/readpath.toml. A scratch run of the kit's decks on the lone tile flags NW.c, NW.f, pSD.g and LU.a, though not LU.b (doc/bitcell.md, section The tile alone). lp_column64 carries strap rows with substrate and NWell taps under rows 0 and 31 and over row 63, and passes DRC, LVS and extraction in every sign-off run. lp_array16x2 comes in the second half of step 5.
      - open
    * - 10
      - The first landings could not list open rows.
@@ -94,7 +94,7 @@ Second review: the replica timer and the split row
      - open
    * - 17
      - The read bitline was shorter than 64 rows.
-     - The read row on an uncut 64-row bitline pair, the replica segment from a second column (step 6). Pending row review:uncut_bitline.
+     - lp_column64 gives the uncut 64-row bitline pair, 39.0 fF on BL and on BLB at tt in the extracted netlist (benches/bitline_cap.sp, own row bitline_match). The split bench that reads a row on it, with the replica segment from a second column, comes in step 6. Pending row review:uncut_bitline.
      - open
 
 Third review: the strip floorplan, the timer's word load and the floors
@@ -160,6 +160,6 @@ A second reading of the plan, with hand calculations and no simulation, filed fi
      - not built yet, listed
    * - 5
      - 17
-     - Needs lp_column64. Rule in the plan, case on the pending list.
+     - lp_column64 is built and signed off. The split bench on it needs the timer. Rule in the plan, case on the pending list.
      - not built yet, listed
 

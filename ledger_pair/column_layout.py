@@ -21,7 +21,7 @@ HALF_VIA = 20
 PAD_LONG = 29
 PAD_SHORT = 21
 STACK_PAD = 50             # Metal2 half-length of a via stack, for the minimum metal area
-RAIL_OFFSET = 42           # BL and VSS Metal3 columns either side of the NMOS diffusion
+RAIL_OFFSET = 42           # BL Metal3 column beside the NMOS diffusion
 POLY_CONTACT_GAP = 80      # PMOS column to the cross-couple contacts between them
 POLY_PAD = HALF_CONTACT + r.Cnt_d
 STRAP_TAP = 60             # height of the tap strips
@@ -100,12 +100,14 @@ class Tile:
         # x: WL contact on the left edge, NMOS, NWell with both PMOS, NMOS, WL contact on the right edge
         half_down = max(self.w_down, CONTACT_REGION) // 2
         self.xn = max(HALF_CONTACT + r.Cnt_e + max(self.w_pass, CONTACT_REGION) // 2,
-                      half_down + r.Gat_c + r.Gat_b // 2)
+                      half_down + r.Gat_c + r.Gat_b // 2,
+                      VDD_PAD + r.M1_b + HALF_CONTACT)
         self.nwell_left = self.xn + half_down + r.NW_d
         self.xp = self.nwell_left + r.NW_c + CONTACT_REGION // 2
         self.xc = self.xp + POLY_CONTACT_GAP
         self.width = 2 * self.xc
-        self.vss_rail = self.xn - RAIL_OFFSET
+        # VSS on the tile's edge, shared with a neighbouring column and well clear of BL
+        self.vss_rail = 0
         self.bl_rail = self.xn + RAIL_OFFSET
 
     @staticmethod

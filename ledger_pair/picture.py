@@ -145,8 +145,19 @@ def write_atomically(data, output):
 
 # picture
 
-def render(cell_name, gds, output, width=DEFAULT_WIDTH, lyp=None):
-    """Write the picture and return its caption."""
+def parse_window(text):
+    """x1,y1,x2,y2 in um, as given on the command line."""
+    try:
+        x1, y1, x2, y2 = (float(part) for part in text.split(","))
+    except ValueError:
+        raise PictureError(f"window {text!r} is not four numbers x1,y1,x2,y2 in um") from None
+    if x2 <= x1 or y2 <= y1:
+        raise PictureError(f"window {text!r} is empty")
+    return x1, y1, x2, y2
+
+
+def render(cell_name, gds, output, width=DEFAULT_WIDTH, lyp=None, window=None):
+    """Write the picture of the cell, or of a window of it in um, and return its caption."""
     if not MIN_SIZE <= width <= MAX_SIZE:
         raise PictureError(f"width {width} px is outside {MIN_SIZE} to {MAX_SIZE} px")
     lyp = kit_lyp() if lyp is None else lyp
@@ -163,6 +174,10 @@ def render(cell_name, gds, output, width=DEFAULT_WIDTH, lyp=None):
     view.max_hier()
 
     extent = cell.dbbox()
+    if window is not None:
+        extent = extent & type(extent)(*window)
+        if extent.empty() or extent.width() <= 0 or extent.height() <= 0:
+            raise PictureError(f"{gds}: window {window} lies outside cell {cell_name}")
     frame = extent.enlarged(MARGIN * extent.width(), MARGIN * extent.height())
     height = round(width * frame.height() / frame.width())
     if not MIN_SIZE <= height <= MAX_SIZE:
@@ -172,7 +187,8 @@ def render(cell_name, gds, output, width=DEFAULT_WIDTH, lyp=None):
     # oversampling 2 smooths the thin stipple lines and keeps the PNG small
     pixels = view.get_pixels_with_options(width, height, 0, 2, 0.0, frame)
 
-    caption = (f"{cell_name} layout, {extent.width():.2f} um by {extent.height():.2f} um, "
+    part = "" if window is None else f", window from ({extent.left:.2f}, {extent.bottom:.2f}) um"
+    caption = (f"{cell_name} layout{part}, {extent.width():.2f} um by {extent.height():.2f} um, "
                f"rendered by {GENERATOR} from {gds}")
     png = with_text(pixels.to_png_data(), {
         "Software": f"{GENERATOR} from {gds}",
@@ -189,10 +205,12 @@ def main(argv=None):
     parser.add_argument("output", help="PNG file to write")
     parser.add_argument("--width", type=int, default=DEFAULT_WIDTH, help="picture width in pixels")
     parser.add_argument("--lyp", help="layer-properties file (default: the kit's, under $PDK_ROOT)")
+    parser.add_argument("--window", help="part of the cell to draw, x1,y1,x2,y2 in um")
     arguments = parser.parse_args(argv)
 
     try:
-        caption = render(arguments.cell, arguments.gds, arguments.output, arguments.width, arguments.lyp)
+        window = None if arguments.window is None else parse_window(arguments.window)
+        caption = render(arguments.cell, arguments.gds, arguments.output, arguments.width, arguments.lyp, window)
     except PictureError as error:
         print(f"picture: {error}", file=sys.stderr)
         return 1

@@ -73,5 +73,5 @@ def test_ports_in_order():
 
 
 def test_unknown_cell_names_the_known_cells():
-    with pytest.raises(KeyError, match="nocell.*known cells: lp_sa_conv, lp_sa_deq"):
+    with pytest.raises(KeyError, match="nocell.*known cells: lp_bitcell, lp_bl_precharge, lp_column64, lp_sa_conv, lp_sa_deq"):
         cells.get("nocell")

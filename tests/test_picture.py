@@ -284,3 +284,36 @@ def test_failed_run_keeps_the_old_picture(tmp_path, kit_lyp, capsys):
     assert captured.out == ""
     assert output.read_bytes() == b"old picture"
     assert not list(tmp_path.glob(".*.tmp"))
+
+
+def test_window_draws_that_part_at_the_asked_width(tmp_path, gds, kit_lyp):
+    output = tmp_path / "part.png"
+    caption = render(CELL, gds, output, WIDTH, kit_lyp, window=(0.0, 0.0, 4.0, 2.0))
+    assert "window from (0.00, 0.00) um, 4.00 um by 2.00 um" in caption
+    assert size(output.read_bytes()) == (WIDTH, round(WIDTH * 2.0 / 4.0))
+
+
+def test_window_is_clipped_to_the_cell(tmp_path, gds, kit_lyp):
+    caption = render(CELL, gds, tmp_path / "part.png", WIDTH, kit_lyp, window=(-5.0, -5.0, 4.0, 2.0))
+    assert "window from (0.00, -0.50) um" in caption
+
+
+def test_window_outside_the_cell_fails(tmp_path, gds, kit_lyp):
+    with pytest.raises(PictureError, match="lies outside cell"):
+        render(CELL, gds, tmp_path / "part.png", WIDTH, kit_lyp, window=(100.0, 100.0, 110.0, 105.0))
+    assert not (tmp_path / "part.png").exists()
+
+
+@pytest.mark.parametrize("text, words", [("1,2,3", "not four numbers"), ("a,b,c,d", "not four numbers"),
+                                         ("4,0,1,2", "is empty"), ("0,2,1,2", "is empty")])
+def test_garbled_window_fails(text, words):
+    with pytest.raises(PictureError, match=words):
+        picture.parse_window(text)
+
+
+def test_command_takes_a_window(tmp_path, gds, kit_lyp, capsys):
+    output = tmp_path / "part.png"
+    assert main([CELL, str(gds), str(output), "--width", str(WIDTH), "--lyp", str(kit_lyp),
+                 "--window=0,0,4,2"]) == 0
+    assert "window from" in capsys.readouterr().out
+    assert main([CELL, str(gds), str(output), "--lyp", str(kit_lyp), "--window=x"]) == 1

@@ -1,0 +1,236 @@
+"""The kit's own 6T bitcell, read at run time from its SRAM macro's netlist and layout."""
+
+import argparse
+import collections
+import os
+import re
+import sys
+from pathlib import Path
+
+from .circuit import MODELS
+from .sizing import write_whole
+from .spice import logical_lines, mos_instance, value_of
+
+GENERATOR = "ledger_pair.kit_bitcell"
+SRAM = Path("ihp-sg13g2/libs.ref/sg13g2_sram")
+MACRO = "RM_IHPSG13_1P_64x64_c2_bm_bist"
+SUBCIRCUIT = "RM_IHPSG13_64x64_c2_1P_BITKIT_CELL"
+LAYOUT_CELL = "RM_IHPSG13_1P_BITKIT_CELL"
+PORTS = ["BLC_BOT", "BLC_TOP", "BLT_BOT", "BLT_TOP", "LWL", "NW", "PW", "RWL", "VDD", "VSS"]
+OUTPUT = "kit_bitcell.spice"
+
+MOS_PARAMETERS = {"m", "w", "l", "ng", "nrd", "nrs"}
+REQUIRED_PARAMETERS = {"w", "l"}
+
+# lvsres only tells LVS that two names meet on one piece of metal, and ngspice has
+# no such element, so it becomes a 1 mOhm resistor, which reads as a short
+LVSRES_OHM = "1e-3"
+LVSRES_LINE = re.compile(r"(R\S*)\s+(\S+)\s+(\S+)\s+lvsres(?:\s+[A-Za-z_]\w*=\S+)*", re.IGNORECASE)
+
+# two placements this close in um sit on the same row or column
+SAME_PLACE_UM = 1e-4
+
+
+class KitCellError(Exception):
+    """A kit file that is missing or cannot be read as expected."""
+
+
+def kit_path(relative):
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise KitCellError("PDK_ROOT is not set, so the kit's SRAM files cannot be found")
+    return Path(pdk_root) / SRAM / relative
+
+
+def default_cdl():
+    return kit_path(Path("cdl") / f"{MACRO}.cdl")
+
+
+def default_gds():
+    return kit_path(Path("gds") / f"{MACRO}.gds")
+
+
+# netlist
+
+def subcircuit_lines(path, name):
+    """Logical lines of one subcircuit: its header, then its body without the .ENDS."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise KitCellError(f"{path}: no such file, so subcircuit {name} cannot be read") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise KitCellError(f"{path}: cannot read ({error})") from None
+
+    found = None
+    for number, line in logical_lines(text):
+        words = line.split()
+        if found is None:
+            if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
+                found = [(number, line)]
+            continue
+        if words[:1] and words[0].lower() == ".ends":
+            return found
+        if words[:1] and words[0].lower() == ".subckt":
+            raise KitCellError(f"{path}, line {number}: subcircuit {name} has no .ENDS before the next .SUBCKT")
+        found.append((number, line))
+    if found is None:
+        raise KitCellError(f"{path}: no subcircuit {name}")
+    raise KitCellError(f"{path}: subcircuit {name} has no .ENDS")
+
+
+def kit_subcircuit(path, name=SUBCIRCUIT, ports=PORTS):
+    """SPICE text of the kit's cell for ngspice, or KitCellError naming the file and the line."""
+    lines = subcircuit_lines(path, name)
+    number, header = lines[0]
+    found_ports = header.split()[2:]
+    if [port.upper() for port in found_ports] != ports:
+        raise KitCellError(f"{path}, line {number}: subcircuit {name} has ports {' '.join(found_ports)}, "
+                           f"expected {' '.join(ports)}")
+
+    body = []
+    devices = 0
+    for number, line in lines[1:]:
+        where = f"{path}, line {number}"
+        if not line or line.startswith("*"):
+            continue
+        tokens = line.split()
+        kind = tokens[0][0].upper()
+        if kind == "M":
+            nets, model, parameters = mos_instance(tokens, where, MODELS, KitCellError)
+            unknown = sorted(set(parameters) - MOS_PARAMETERS)
+            missing = sorted(REQUIRED_PARAMETERS - set(parameters))
+            if unknown or missing:
+                raise KitCellError(f"{where}: {tokens[0]} has "
+                                   + "; ".join(part for part in (unknown and f"unknown parameters {', '.join(unknown)}",
+                                                                 missing and f"no {', '.join(missing)}") if part))
+            for key, value in parameters.items():
+                if value_of(value) is None:
+                    raise KitCellError(f"{where}: {tokens[0]} has an unreadable value {key}={value}")
+            # the kit's MOS models are subcircuits, so the instance needs an X name
+            body.append(" ".join(["X" + tokens[0], *nets, model, *tokens[6:]]))
+            devices += 1
+        elif kind == "R":
+            match = LVSRES_LINE.fullmatch(line)
+            if not match:
+                raise KitCellError(f"{where}: cannot read {line!r} as an lvsres element")
+            body.append(f"{match.group(1)} {match.group(2)} {match.group(3)} {LVSRES_OHM}")
+        else:
+            raise KitCellError(f"{where}: cannot read {line!r}, expected a MOS device or an lvsres element")
+    if devices == 0:
+        raise KitCellError(f"{path}: subcircuit {name} has no MOS device")
+
+    return "\n".join([
+        f"* Generated by {GENERATOR} from subcircuit {name} of {path}.",
+        f"* MOS lines take an X name for the kit's model subcircuits, and each lvsres element is a resistor "
+        f"of {LVSRES_OHM} Ohm.",
+        f".subckt {name} {' '.join(found_ports)}",
+        *body,
+        f".ends {name}",
+    ]) + "\n"
+
+
+def write_netlist(run_dir, cdl=None, name=SUBCIRCUIT):
+    run_dir = Path(run_dir)
+    if not run_dir.is_dir():
+        raise KitCellError(f"{run_dir}: no such run folder")
+    text = kit_subcircuit(cdl if cdl is not None else default_cdl(), name)
+    out = run_dir / OUTPUT
+    write_whole(out, text)
+    return out
+
+
+# area
+
+def grid_step(positions, axis, gds, cell):
+    """The step of a regular grid of positions along one axis, in um."""
+    places = []
+    for position in sorted(positions):
+        if not places or position - places[-1] > SAME_PLACE_UM:
+            places.append(position)
+    if len(places) < 2:
+        raise KitCellError(f"{gds}: {cell} is placed in only one {axis}, so its pitch cannot be read")
+    steps = collections.Counter(round(b - a, 4) for a, b in zip(places, places[1:]))
+    step, count = steps.most_common(1)[0]
+    if count * 2 <= sum(steps.values()) or step != min(steps):
+        raise KitCellError(f"{gds}: the {axis} placements of {cell} form no regular grid (steps {dict(steps)} um)")
+    return step
+
+
+def kit_area(gds=None, cell=LAYOUT_CELL):
+    """Pitch, placements and own extent of the bitcell in the macro's layout, all in um.
+
+    The cell's own shapes reach into its neighbours, so the area per bit is the
+    pitch of its placements in the array and not its bounding box.
+    """
+    try:
+        import klayout.db as db
+    except ImportError:
+        import pya as db
+
+    gds = Path(gds if gds is not None else default_gds())
+    if not gds.is_file():
+        raise KitCellError(f"{gds}: no such GDS file")
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise KitCellError(f"{gds}: cannot read as GDS ({error})") from None
+    if not layout.has_cell(cell):
+        raise KitCellError(f"{gds}: no cell {cell}")
+    index = layout.cell(cell).cell_index()
+
+    xs, ys = [], []
+    for top in layout.top_cells():
+        if top.cell_index() == index:
+            continue
+        walk = db.RecursiveInstanceIterator(layout, top)
+        walk.targets = [index]
+        while not walk.at_end():
+            if walk.inst_cell().cell_index() == index:
+                placement = (walk.dtrans() * walk.inst_dtrans()).disp
+                xs.append(placement.x)
+                ys.append(placement.y)
+            walk.next()
+    if not xs:
+        raise KitCellError(f"{gds}: {cell} is never placed, so its pitch cannot be read")
+
+    box = layout.cell(cell).dbbox()
+    return {
+        "pitch_x_um": grid_step(xs, "column", gds, cell),
+        "pitch_y_um": grid_step(ys, "row", gds, cell),
+        "placements": len(xs),
+        "extent_x_um": round(box.width(), 4),
+        "extent_y_um": round(box.height(), 4),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="The kit's 6T bitcell for our runs.")
+    commands = parser.add_subparsers(dest="command", required=True)
+    netlist = commands.add_parser("netlist", help=f"write {OUTPUT} into a run folder")
+    netlist.add_argument("run_dir")
+    netlist.add_argument("--cdl", help=f"the kit's netlist (default: {MACRO}.cdl of the kit)")
+    netlist.add_argument("--subcircuit", default=SUBCIRCUIT)
+    area = commands.add_parser("area", help="print the bitcell pitch and the area per bit")
+    area.add_argument("--gds", help=f"the kit's layout (default: {MACRO}.gds of the kit)")
+    area.add_argument("--cell", default=LAYOUT_CELL)
+    arguments = parser.parse_args(argv)
+
+    try:
+        if arguments.command == "netlist":
+            out = write_netlist(arguments.run_dir, arguments.cdl, arguments.subcircuit)
+            print(f"wrote {out}")
+        else:
+            found = kit_area(arguments.gds, arguments.cell)
+            for name, value in found.items():
+                print(f"{name} = {value:g}")
+            print(f"area_per_bit_um2 = {found['pitch_x_um'] * found['pitch_y_um']:.4f}")
+    except (KitCellError, OSError) as error:
+        print(f"kit_bitcell: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

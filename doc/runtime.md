@@ -16,10 +16,14 @@ One run of each bench, on one core (`taskset -c 6`), in a copy of the run folder
 | wake | both extracted netlists, tt | 15.3 to 17.3 | 17 |
 | wake | both extracted netlists, ss_1v08_125 | 16.6 to 17.5 | (as above) |
 | leakage | both extracted netlists, ff_1v32_125 and ff_1v08_125 | 0.33 to 0.41 | 2 |
+| cell_read | two instances of the extracted lp_column64 with wire resistance, ss_1v08_m55 | 3.1 to 3.3 | 17 |
+| bitline_cap | the extracted lp_column64, ss_1v08_m55 | 2.5 to 2.6 | 1 |
 
 On the first floorplan the same runs took 1.44 to 1.77 core-seconds.
 
 The offset bench must stay under 2 core-seconds a run. It runs 8 transients of 2.6 ns, of about 70 time points each, and ngspice takes about 0.4 s to read the models.
+
+The cell_read and bitline_cap rows were measured on 2026-12-23 with `taskset -c 6`, three runs each, in copies of the run folders of `signoff sim`. cell_read takes one DC operating point of two columns of 387 devices and about 1,400 wire resistors each, and bitline_cap two AC points of one column.
 
 The sense, wake and leakage rows were measured on the tree of issue 13 (sense and wake with `taskset -c 6`, leakage as given in the leakage document). The sense bench runs one transient of 5 ns with four instances and a 5 ps step. The wake bench runs 20 transients of 0.6 to 2.5 ns, one for each SAE time of its grid, with four instances and a 10 ps step.
 
@@ -65,5 +69,9 @@ These are not part of CI, apart from the sweep at tt and the second reading of t
 | square-law fit at 4 corners, 9 lengths, 5 finger widths, 1, 2 and 4 fingers | 29 s | `python3 -m ledger_pair.square_law fit FILE` |
 | second simulations of the sizing module's figures | 34 s on two cores | `make -C doc/runs/sizing_second -j2` |
 | referral of a threshold step on the footer, DEQ and pass PMOS | 31 s | `make -C doc/runs/referral` |
+| read current of one cell and of the kit's cell at 17 corners, 34 runs | about 5 s on three cores | `make -C doc/runs/cell_read -j3` |
+| hand figures of the bitcell at 17 corners | about 3 s | `make -C doc/runs/bitcell_hand` |
+| precharge width sweep, 51 widths at ss_1v08_m55 | about 9 s on three cores | `make -C doc/runs/precharge -j3 choose` |
+| precharge restore at three corners, after a write and with the amplifier | about 3 s on three cores | `make -C doc/runs/precharge -j3` |
 
 The last four rows were measured on 2026-12-23 with `taskset -c 6` (the second simulations with `taskset -c 2,3`), each once.
