@@ -90,3 +90,16 @@ def test_mirrored_nets_carry_the_same_predicted_wiring(name):
     caps = wiring.read_caps()
     for net, mate in (("SO", "SOB"), ("SM", "SMB")):
         assert wiring.wiring_ff(paint, net, caps) == pytest.approx(wiring.wiring_ff(paint, mate, caps), rel=0.02)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: only the nearest facing shape on a side counts, so a short "
+                   "pad a little nearer than a long rail hides the rest of the rail (found on the bitline of "
+                   "lp_column64, whose rail vias hide most of the VSS and VDD rails)")
+def test_short_pad_does_not_hide_the_rest_of_a_long_rail():
+    rail_only = lone_wire(length=2000)
+    rail_only.rect("m1", 0, 140, 2000, 180)
+    with_pad = lone_wire(length=2000)
+    with_pad.rect("m1", 0, 140, 2000, 180)
+    with_pad.rect("m1", 0, 138, 60, 182)
+    # the pad adds a little sidewall over 60 of the 2000 grid units, never takes the rest away
+    assert wiring.wiring_ff(with_pad, "A") >= 0.95 * wiring.wiring_ff(rail_only, "A")
