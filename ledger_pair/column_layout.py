@@ -25,8 +25,11 @@ RAIL_OFFSET = 42           # BL Metal3 column beside the NMOS diffusion
 POLY_CONTACT_GAP = 80      # PMOS column to the cross-couple contacts between them
 POLY_PAD = HALF_CONTACT + r.Cnt_d
 STRAP_TAP = 60             # height of the tap strips
-PTAP_PSD = 30              # Magic's pSD around a substrate tap
-PDIFF_PSD = 36             # and around P+ diffusion
+# pSD that Magic draws around P+ diffusion: 0.03 um around a substrate tap and
+# 0.18 um around other P+ diffusion; an n+ tap cuts 0.03 um of pSD around itself
+PTAP_PSD = 6
+PDIFF_PSD = 36
+NTAP_CUT = 6
 VDD_PAD = 43               # half-width of the VDD Metal1 pad, for the minimum metal area
 
 
@@ -228,18 +231,21 @@ class Strap:
         # Magic bridges pSD across catecorner gaps under pSD.b, so the taps keep
         # that far from the pull-ups' pSD as well as NW.f from the NWell
         pmos_psd = t.xp - t.w_up // 2 - r.pSD_i
-        self.ptap_right = min(t.nwell_left - r.NW_f, pmos_psd - r.pSD_b - PTAP_PSD)
+        self.ptap_right = min(t.nwell_left - r.NW_f, pmos_psd - r.pSD_b - PTAP_PSD - 2)
+        # a short tap reaches out past the tile's edge for the pSD area, since its
+        # pSD does not grow towards the tiles' N+ diffusion
+        self.ptap_left = min(0, self.ptap_right + 2 * PTAP_PSD - -(-r.pSD_k // (STRAP_TAP + 2 * PTAP_PSD)))
         # the tap's n+ cuts a hole in the pull-ups' pSD, which must leave pSD.a on each side
         pdiff_psd = t.xp - CONTACT_REGION // 2 - PDIFF_PSD
-        start = max(t.nwell_left + r.NW_e, pdiff_psd + r.pSD_a + PTAP_PSD)
+        start = max(t.nwell_left + r.NW_e, pdiff_psd + r.pSD_a + NTAP_CUT)
         self.ntap = (start, t.width - start)
 
 
 def strap_paint(t, s, y0):
     paint = Paint()
     y1, y2 = y0 + s.tap_low, y0 + s.tap_low + STRAP_TAP
-    tap_strip(paint, "psd", 0, y1, s.ptap_right, y2)
-    tap_strip(paint, "psd", t.width - s.ptap_right, y1, t.width, y2)
+    tap_strip(paint, "psd", s.ptap_left, y1, s.ptap_right, y2)
+    tap_strip(paint, "psd", t.width - s.ptap_right, y1, t.width - s.ptap_left, y2)
     tap_strip(paint, "nsd", s.ntap[0], y1, s.ntap[1], y2)
     paint.rect("m1", t.xp - PAD_SHORT, y1, t.width - t.xp + PAD_SHORT, y2)
     paint.rect("nwell", t.nwell_left, y0, t.width - t.nwell_left, y0 + s.height)
@@ -286,7 +292,7 @@ class Precharge:
         self.strip_high = self.strip_low + self.w
         self.route = (self.strip_low + self.strip_high) // 2
         # the tap's own n+ cuts the pSD around it, which must still hold pSD.i
-        self.tap_low = self.strip_high + r.pSD_i + PTAP_PSD + 2
+        self.tap_low = self.strip_high + r.pSD_i + NTAP_CUT + 2
         self.tap_high = self.tap_low + STRAP_TAP
         self.height = self.tap_high + r.NW_e
         self.nwell_x = (self.contacts[0] - CONTACT_END - r.NW_c, self.contacts[-1] + CONTACT_END + r.NW_c)

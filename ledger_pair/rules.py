@@ -64,6 +64,7 @@ pSD_c = 36     # enclosure of P+Activ in NWell 0.18
 pSD_d = 36     # space to N+Activ 0.18
 pSD_i = 60     # enclosure of PFET gate 0.30
 pSD_j = 60     # space to NFET gate 0.30
+pSD_k = 10000  # area 0.25 um2, in grid units squared
 
 # nSD
 # N+ Activ is Activ outside pSD, so the kit has no nSD.* rules for it; pSD.d,

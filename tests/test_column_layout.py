@@ -138,3 +138,18 @@ def test_main_prints_the_tile_pitch(tmp_path, capsys):
     assert column_layout.main(["lp_bitcell", str(tmp_path)]) == 0
     assert "tile pitch: 3.780 um (x) by 1.050 um (y)" in capsys.readouterr().out
     assert (tmp_path / "lp_bitcell.tcl").exists()
+
+
+@pytest.mark.parametrize("name", BITCELLS)
+def test_substrate_tap_keeps_the_psd_area(name):
+    t = column_layout.Tile(cells.bitcell(BITCELLS[name]))
+    s = column_layout.Strap(t)
+    margin = 2 * column_layout.PTAP_PSD
+
+    def psd_area(left):
+        return (s.ptap_right - left + margin) * (column_layout.STRAP_TAP + margin)
+
+    assert psd_area(s.ptap_left) >= r.pSD_k
+    # a tap that already needs to reach past the tile's edge reaches no further than it must
+    if s.ptap_left < 0:
+        assert psd_area(s.ptap_left + 1) < r.pSD_k

@@ -171,17 +171,19 @@ def rows_of(times):
     return [(width, None, {"restore_ps": restore}, None) for width, restore in times]
 
 
-def test_choose_takes_the_narrowest_width_that_meets_the_budget():
-    rows = rows_of([(1.0, 300.0), (1.1, 250.0), (1.2, 240.0)])
+def test_choose_takes_the_narrowest_width_that_meets_the_sweep_target():
+    rows = rows_of([(1.0, 300.0), (1.1, 245.0), (1.2, 240.0)])
     assert precharge.choose(rows)[0] == 1.1
-    assert precharge.choose(rows_of([(1.0, 250.1), (1.1, 270.0), (1.2, 249.0)]))[0] == 1.2
+    assert precharge.choose(rows_of([(1.0, 245.1), (1.1, 270.0), (1.2, 244.0)]))[0] == 1.2
+    # 2% of the 250 ps budget is kept for the extracted column
+    assert precharge.choose(rows_of([(1.0, 300.0), (1.1, 249.0), (1.2, 244.9)]))[0] == 1.2
 
 
 def test_choose_refuses_an_unbracketed_or_failed_sweep():
     with pytest.raises(precharge.PrechargeError, match="does not bracket"):
-        precharge.choose(rows_of([(1.0, 249.0), (1.1, 240.0)]))
+        precharge.choose(rows_of([(1.0, 244.0), (1.1, 240.0)]))
     with pytest.raises(precharge.PrechargeError, match="no swept width"):
-        precharge.choose(rows_of([(1.0, 260.0), (1.1, 250.1)]))
+        precharge.choose(rows_of([(1.0, 260.0), (1.1, 245.1)]))
 
 
 def test_sweep_rows_are_sorted_by_width_and_refuse_mixed_runs(tmp_path):

@@ -29,6 +29,9 @@ SWING_V = 0.400
 LEVEL_V = 0.005
 EQUAL_V = 0.0002
 BUDGET_PS = 250.0
+# the sweep on the schematic keeps 2% of the budget for the extracted column, whose
+# bitline resistance made the restore about 1.5% slower in the restore bench
+SWEEP_TARGET_PS = 245.0
 SIZING_CORNER = "ss_1v08_m55"
 RATIO_LIMIT = 2.0
 
@@ -336,20 +339,20 @@ def sweep_rows(sweep_dir, data=None):
 
 def choose(rows):
     """The narrowest swept width whose simulated restore meets the budget, with a narrower one that misses."""
-    passing = [row for row in rows if row[2]["restore_ps"] <= BUDGET_PS]
+    passing = [row for row in rows if row[2]["restore_ps"] <= SWEEP_TARGET_PS]
     if not passing:
-        raise PrechargeError(f"no swept width restores within {BUDGET_PS:g} ps, the widest "
+        raise PrechargeError(f"no swept width restores within {SWEEP_TARGET_PS:g} ps, the widest "
                              f"({rows[-1][0]:g} um) takes {rows[-1][2]['restore_ps']:.1f} ps")
     best = passing[0]
     if best is rows[0]:
-        raise PrechargeError(f"the narrowest swept width, {best[0]:g} um, already meets {BUDGET_PS:g} ps, "
+        raise PrechargeError(f"the narrowest swept width, {best[0]:g} um, already meets {SWEEP_TARGET_PS:g} ps, "
                              f"so the sweep does not bracket the choice")
     return best
 
 
 def record_text(width_um, restore_ps, cbl_ff):
     return (f"# Chosen by `{COMMAND}`: the narrowest swept finger width that restores a {cbl_ff:g} fF bitline pair "
-            f"at {SIZING_CORNER} within {BUDGET_PS:g} ps.\n"
+            f"at {SIZING_CORNER} within {SWEEP_TARGET_PS:g} ps, {BUDGET_PS:g} ps less 2% for the extracted column.\n"
             f"# Restore from a {SWING_V * 1e3:g} mV read swing to {LEVEL_V * 1e3:g} mV of VDD and "
             f"{EQUAL_V * 1e3:g} mV of difference took {restore_ps:.1f} ps (doc/bitcell.md, section Precharge).\n"
             f'cell = "lp_bl_precharge"\n\n[devices]\n'

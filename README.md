@@ -33,7 +33,7 @@ signoff signs off lp_sa_deq, lp_sa_conv, lp_bl_precharge and lp_column64. lp_bit
 
 The amplifier benches are in benches/, and each holds both amplifiers in one run. benches/offset.sp finds the input offset on one mismatch sample and runs at every corner, without mismatch and with 40 fixed seeds (doc/offset.md). benches/sense.sp measures the delay from SAE to the output and the energy of one sense cycle, and benches/wake.sp the time from the power-down release to the first correct read, both at every corner (doc/sense.md). benches/leakage.sp reads the power-down leakage at ff and 125 C (doc/leakage.md). The symmetry test, `python3 -m ledger_pair.cap_match`, reads the extracted netlist of each cell and holds every mirrored pair of nets (SO and SOB, SM and SMB, BL and BLB, Q and QB) to each other in junctions, wiring and every coupling. signoff runs it as the benches match_deq and match_conv, and `make check-matching` runs it on both cells outside signoff.
 
-benches/bitline_cap.sp measures the capacitance of BL and BLB of the extracted column, and our own row bitline_match holds them within 1% of each other. benches/cell_read.sp reads the current of one cell in row 0 and in row 63 at every corner (doc/bitcell.md).
+benches/bitline_cap.sp measures the capacitance of BL and BLB of the extracted column, and our own row bitline_match holds them within 1% of each other. benches/cell_read.sp reads the current of one cell in row 0 and in row 63 at every corner, and benches/restore.sp times the precharge set's restore of the bitline pair (doc/bitcell.md).
 
 The faults are patches in tests/faults/ that signoff applies to a copy of the project. deq_device_deleted removes mp4a from the layout and must fail LVS. guard_ring_removed leaves out the p+ ring and must fail `make check-guard-ring`, our own KLayout check that every gate sits inside a closed, contacted and strapped p+ ring. latch_nmos_longer draws mn1 of lp_sa_deq 20% longer in both views and must fail offset_systematic.
 

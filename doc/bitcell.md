@@ -109,10 +109,10 @@ A strap row is 1.02 um high. It carries a p+ substrate tap under each NMOS diffu
 
 `make layouts` prints the column's size:
 
-    lp_column64: 4.280 um by 73.380 um, 314.1 um2
+    lp_column64: 4.280 um by 73.310 um, 313.8 um2
       tile pitch: 3.780 um (x) by 1.050 um (y), 3.969 um2 a bit
       strap rows: 1.020 um high, under rows 0, 31 and over row 63
-      precharge set: 3.120 um high, strip 1.75 um
+      precharge set: 3.050 um high, strip 1.80 um
 
 The width includes the WL contacts, which reach 0.25 um past the tile on each side.
 
@@ -136,7 +136,7 @@ The strip runs across the column's pitch, centred between the pull-ups, with the
 
 ### Start level, target and budget
 
-We size the set for the restore after a read at ss, 1.08 V, -55 C. The split row allows up to 250 mV between BL and BLB when SAE rises. The amplifier's pass PMOS close at that moment, so the latch takes no charge from the bitline, but the cell keeps pulling its bitline until the wordline has fallen. At this corner the cell draws about 40 uA (section Read current), 1.1 mV/ps on the column's 36 fF. We allow 150 mV for the wordline's fall, over 100 ps after SAE, and size for a bitline that starts 400 mV below VDD while the other sits at VDD. The restore time grows only with the logarithm of the swing, so a wrong guess costs little. By hand, 250 mV takes 178 ps and a full swing 259 ps at the chosen width, where 400 mV takes 204 ps.
+We size the set for the restore after a read at ss, 1.08 V, -55 C. The split row allows up to 250 mV between BL and BLB when SAE rises. The amplifier's pass PMOS close at that moment, so the latch takes no charge from the bitline, but the cell keeps pulling its bitline until the wordline has fallen. At this corner the cell draws about 40 uA (section Read current), 1.1 mV/ps on the column's 36 fF. We allow 150 mV for the wordline's fall, over 100 ps after SAE, and size for a bitline that starts 400 mV below VDD while the other sits at VDD. The restore time grows only with the logarithm of the swing, so a wrong guess costs little. By hand, 250 mV takes 174 ps and a full swing 253 ps at the chosen width, where 400 mV takes 199 ps.
 
 The bitlines are restored when both lie within 5 mV of VDD and differ by at most 0.2 mV. The difference is what the next read sees, because the amplifier compares BL with BLB, so we hold it to a tenth of the 2 mV budget for the amplifier's systematic offset. The common level only shifts the amplifier's operating point and the timer's start, and 5 mV is under 0.5% of VDD.
 
@@ -149,24 +149,42 @@ Each PMOS at full gate drive is taken as its on-resistance R = ron / W, and each
     deficit of the low line = dV/2 (exp(-t/tau) + exp(-3t/tau))
     BL - BLB                = dV exp(-3t/tau)
 
-The level target of 5 mV sets the time (about 3.7 tau), and the difference reaches 0.2 mV earlier (tau/3 ln(dV / 0.2 mV), about 2.5 tau). At ss, 1.08 V, -55 C the square-law fit gives ron = 2481 Ohm um and cd_zero = 0.87 fF/um for 1 um fingers, the widest in the fit. C_BL is the extracted bitline of lp_column64 without the precharge drains, 36 fF (39.0 fF at tt in the bitline_cap bench, less about 3 fF of drains). Meeting 250 ps then needs tau of about 68 ps and a finger of about 1.4 um (251 ps by hand). At 1.75 um, R = 1.42 kOhm, C = 39.1 fF and tau = 55.4 ps, and the restore takes 204 ps by hand (`python3 doc/runs/precharge/precharge.py hand --width 1.75 --corner ss_1v08_m55 --cbl-ff 36`).
+The level target of 5 mV sets the time (about 3.7 tau), and the difference reaches 0.2 mV earlier (tau/3 ln(dV / 0.2 mV), about 2.5 tau). At ss, 1.08 V, -55 C the square-law fit gives ron = 2481 Ohm um and cd_zero = 0.87 fF/um for 1 um fingers, the widest in the fit. C_BL is the extracted bitline of lp_column64 without the precharge drains, 36 fF (39.1 fF at tt in the bitline_cap bench, less about 3 fF of drains). Meeting 250 ps then needs tau of about 68 ps and a finger of about 1.4 um (251 ps by hand). At 1.80 um, R = 1.38 kOhm, C = 39.1 fF and tau = 54.0 ps, and the restore takes 199 ps by hand (`python3 doc/runs/precharge/precharge.py hand --width 1.8 --corner ss_1v08_m55 --cbl-ff 36`).
 
 ### Simulation and the chosen width
 
-`make -C doc/runs/precharge -j3 choose` simulates the three schematic devices at ss, 1.08 V, -55 C with 36 fF on each line for finger widths of 0.50 to 3.00 um in steps of 0.05 um and writes the narrowest that meets 250 ps into ledger_pair/data/lp_bl_precharge.toml. It chose 1.75 um, which restores in 246.3 ps. The width was first chosen on the plan's lumped 30 fF (1.45 um), then on the first extraction of the column, whose VSS rails still ran beside the bitlines (45 fF, 2.2 um), and last on the column as drawn now. With 1.75 um fingers the column's bitline comes to 39.0 fF at tt, which is the 36 fF of the run plus the drains that the run adds back. The simulation runs 40 to 50 ps behind the hand estimate at every width. As PCB falls it kicks both lines down through the gate overlap, so the low line starts 422 mV down rather than 400 mV, and at the start the PMOS has 0.42 V across it, where it carries less than its on-resistance at 50 mV suggests.
+`make -C doc/runs/precharge -j3 choose` simulates the three schematic devices at ss, 1.08 V, -55 C with 36 fF on each line for finger widths of 0.50 to 3.00 um in steps of 0.05 um and writes the narrowest that meets 245 ps into ledger_pair/data/lp_bl_precharge.toml. The sweep keeps 2% of the 250 ps budget for the extracted column: at 1.75 um the schematic restored in 246.3 ps and the extracted column in 250.1 ps (restore bench below), because the bitline's resistance and distributed load slow it by about 1.5%. The sweep chose 1.80 um, which restores in 241.0 ps on the schematic. The width was first chosen on the plan's lumped 30 fF (1.45 um), then on the first extraction of the column, whose VSS rails still ran beside the bitlines (45 fF, 2.2 um), and last on the column as drawn now. With 1.80 um fingers the column's bitline comes to 39.1 fF at tt, which is the 36 fF of the run plus the drains that the run adds back. The simulation runs 40 to 50 ps behind the hand estimate at every width. As PCB falls it kicks both lines down through the gate overlap, so the low line starts 422 mV down rather than 400 mV, and at the start the PMOS has 0.42 V across it, where it carries less than its on-resistance at 50 mV suggests.
 
 `make -C doc/runs/precharge -j3` runs the record's width at three corners and after a write (2026-12-23, 36 fF). It holds restore.ss_1v08_m55 to the budget and both judged runs within a factor of 2 of the hand estimate:
 
 | run | hand, ps | simulated, ps | ratio |
 |---|---|---|---|
-| restore.ss_1v08_m55 | 204.3 | 246.3 | 1.21 |
-| restore.tt | 162.4 | 196.4 | 1.21 |
-| restore.ss_1v08_125 | 240.8 | 285.8 | 1.19 |
-| write.ss_1v08_m55, BL from 0 V | 259.2 | 338.2 | 1.30 |
+| restore.ss_1v08_m55 | 199.1 | 241.0 | 1.21 |
+| restore.tt | 158.3 | 192.2 | 1.21 |
+| restore.ss_1v08_125 | 234.6 | 279.6 | 1.19 |
+| write.ss_1v08_m55, BL from 0 V | 252.6 | 330.3 | 1.31 |
 
-The PMOS is slower at ss, 1.08 V, 125 C, where its on-resistance per um is 18% higher, and the chosen width misses the budget there by 36 ps. Holding 250 ps at that corner as well would take a finger of about 2.1 um, which the hand estimate puts at 204 ps (`python3 doc/runs/precharge/precharge.py hand --width 2.1 --corner ss_1v08_125 --cbl-ff 36`), about as far under the budget as 1.75 um is at -55 C. The set is sized at -55 C, and the hot corner is shown only. After a write one bitline starts at 0 V and the restore takes 338.2 ps, which a write cycle must allow for.
+The PMOS is slower at ss, 1.08 V, 125 C, where its on-resistance per um is 18% higher, and the chosen width misses the budget there by 30 ps on the schematic. Holding 250 ps at that corner as well would take a finger of about 2.15 um, which the hand estimate puts at 200 ps (`python3 doc/runs/precharge/precharge.py hand --width 2.15 --corner ss_1v08_125 --cbl-ff 36`), about as far under the budget as 1.80 um is at -55 C. The set is sized at -55 C, and the hot corners are printed by a stretch row. After a write one bitline starts at 0 V and the restore takes 330.3 ps, which a write cycle must allow for.
 
-With lp_sa_deq on the bitlines (amp.ss_1v08_m55) the picture changes. When SAE falls together with PCB, the pass PMOS hand the losing latch node, which the sense has taken to 0 V together with SM, back to its bitline. The pair then needs 829.5 ps to meet both targets and SO and SOB need 988.6 ps. That refill runs through the amplifier's 0.6 um pass PMOS. Its time constant R(mp1)(C(SO) + C(SM)) is 96.5 ps at ss, 1.08 V, 125 C in "Sizing of lp_sa_deq" (section "Latch-split lag"), and a full swing needs ln(1.08 V / 0.2 mV) = 8.6 time constants, about 830 ps, to come within 0.2 mV, whatever the precharge set does. The timer and the control must therefore either end the sense early enough in the cycle or give the amplifier's reset its own time.
+### Restore on the extracted column
+
+benches/restore.sp repeats the sizing case on the extracted lp_column64 in every sign-off run. BL starts 400 mV below VDD and BLB at VDD, set by .ic on the two bitline nets, which ngspice holds only while it solves the operating point, so no source loads either line afterwards. Row 0 holds Q = 0, as after the read that left BL low, and every other cell Q = 1. PCB falls at 50 ps, and the deck prints the time from PCB at VDD/2 until both lines stay within 5 mV of VDD and within 0.2 mV of each other, judged at the column's bottom end, where the amplifier sits. It fails when a line has not settled by the end of the run, when a crossing cannot be read, or when a line does not start at its level. Our own row restore holds it to 250 ps at ss, 1.08 V, -55 C, and the stretch row restore_every_corner prints it at every corner. From the sign-off run of this tree:
+
+| corner | restore, ps | corner | restore, ps |
+|---|---|---|---|
+| tt | 194.8 | ff, 1.08 V, -55 C | 166.8 |
+| ff, 1.32 V, -55 C | 130.3 | fs, 1.08 V, -55 C | 223.2 |
+| fs, 1.32 V, -55 C | 167.8 | sf, 1.08 V, -55 C | 187.0 |
+| sf, 1.32 V, -55 C | 144.8 | ss, 1.08 V, -55 C | 244.5 |
+| ss, 1.32 V, -55 C | 180.1 | ff, 1.08 V, 125 C | 189.5 |
+| ff, 1.32 V, 125 C | 154.3 | fs, 1.08 V, 125 C | 258.2 |
+| fs, 1.32 V, 125 C | 204.3 | sf, 1.08 V, 125 C | 213.8 |
+| sf, 1.32 V, 125 C | 172.9 | ss, 1.08 V, 125 C | 283.6 |
+| ss, 1.32 V, 125 C | 220.7 | | |
+
+At ss, 1.08 V, -55 C the extracted column takes 244.5 ps against 241.0 ps on the schematic with the lumped 36 fF, and the level target comes last at every corner. The two slow-PMOS corners at 1.08 V and 125 C miss 250 ps, as the schematic run at ss, 1.08 V, 125 C foretold, and stand as a pending row.
+
+With lp_sa_deq on the bitlines (amp.ss_1v08_m55) the picture changes. When SAE falls together with PCB, the pass PMOS hand the losing latch node, which the sense has taken to 0 V together with SM, back to its bitline. The pair then needs 823.2 ps to meet both targets and SO and SOB need 984.0 ps. That refill runs through the amplifier's 0.6 um pass PMOS. Its time constant R(mp1)(C(SO) + C(SM)) is 96.5 ps at ss, 1.08 V, 125 C in "Sizing of lp_sa_deq" (section "Latch-split lag"), and a full swing needs ln(1.08 V / 0.2 mV) = 8.6 time constants, about 830 ps, to come within 0.2 mV, whatever the precharge set does. The timer and the control must therefore either end the sense early enough in the cycle or give the amplifier's reset its own time.
 
 ## Bitline capacitance
 
@@ -192,7 +210,7 @@ The Metal3 values come from Magic's extraction rules (ihp-sg13g2-extract.tech, r
 
 ### Precharge drains
 
-The drains of mprl and mpeq take their capacitance per um from the square-law fit (ledger_pair/data/square_law.toml) at L = 0.13 um. A PMOS drain at VDD - 0.1 V sits 0.1 V below its bulk and its gate, close to the fit's cd_zero point (drain, gate and bulk at VDD) and far from its cd_reverse point (drain at 0 V). We therefore take cd_zero, which reads a few percent high. The script takes whichever of the two points is nearer to --bias. The fit's widest finger is 1.0 um, which the script uses for the record's 1.75 um fingers. A wider finger shares its end edges over more width. At tt the fit gives 0.871 fF/um at 0.75 um and 0.865 fF/um at 1.0 um, and extending these in 1/W gives 0.858 fF/um at 1.75 um, 0.9% less. The strip also gives mprl and mpeq one BL diffusion between them, while the fit gives each device a drain of its own, so this part is a little high as well.
+The drains of mprl and mpeq take their capacitance per um from the square-law fit (ledger_pair/data/square_law.toml) at L = 0.13 um. A PMOS drain at VDD - 0.1 V sits 0.1 V below its bulk and its gate, close to the fit's cd_zero point (drain, gate and bulk at VDD) and far from its cd_reverse point (drain at 0 V). We therefore take cd_zero, which reads a few percent high. The script takes whichever of the two points is nearer to --bias. The fit's widest finger is 1.0 um, which the script uses for the record's 1.80 um fingers. A wider finger shares its end edges over more width. At tt the fit gives 0.871 fF/um at 0.75 um and 0.865 fF/um at 1.0 um, and extending these in 1/W gives 0.858 fF/um at 1.80 um, 0.9% less. The strip also gives mprl and mpeq one BL diffusion between them, while the fit gives each device a drain of its own, so this part is a little high as well.
 
 ### Result
 
@@ -206,14 +224,14 @@ At tt, from `python3 doc/runs/bitline_cap/hand.py`:
 | Metal3 to substrate (area 0.17, edges 4.49) | 4.66 |
 | Metal3 to the VSS rail, 0.505 um over 70.3 um | 5.76 |
 | Metal3 to the VDD rail, 0.585 um over 71.6 um | 5.00 |
-| precharge drains, 2 x 1.75 um at 0.865 fF/um | 3.03 |
-| total | 34.6 |
+| precharge drains, 2 x 1.80 um at 0.865 fF/um | 3.12 |
+| total | 34.7 |
 
-The total uses the junctions at the bench's bias. The extracted column gives 39.0 fF on BL and 39.0 fF on BLB at tt (`signoff sim signoff/readpath.toml bitline_cap --corner tt`), 1.13 times the hand total and well within the factor of 2 that we allow. `python3 doc/runs/bitline_cap/hand.py --measured 39.0` repeats this comparison and exits non-zero when the measured value lies outside a factor of 2.
+The total uses the junctions at the bench's bias. The extracted column gives 39.1 fF on BL and 39.1 fF on BLB at tt in the sign-off run of this tree, 1.13 times the hand total and well within the factor of 2 that we allow. Our own rows bitline_cap_bl and bitline_cap_blb hold both between half and twice the hand total, and bitline_match holds them within 1% of each other (0.05%). `python3 doc/runs/bitline_cap/hand.py --measured 39.1` repeats this comparison and exits non-zero when the measured value lies outside a factor of 2.
 
-The totals agree better than their parts do. Summing the capacitors on BL in the extracted netlist of that run gives 25.1 fF of wiring. Of this, 13.5 fF goes to the VSS and VDD nets, 7.6 fF to the 64 wordlines and 3.7 fF to the Q nodes. The hand estimate has 15.4 fF of Metal3 against the 13.5 fF to the supplies. It has no part for the 11.3 fF to the wordlines and Q nodes, which reach the contacts and the short Metal1 and Metal2 pieces of BL in each tile rather than the Metal3 rail. The devices take the remaining 13.9 fF of the extraction, against 19.2 fF by hand, because the overlap is an upper bound and the extracted devices carry pre_layout = 0. With `--pre-layout 0` the overlap falls to 6.04 fF and the total to 31.9 fF, and the extraction is then 1.22 times the hand total.
+The totals agree better than their parts do. Summing the capacitors on BL in the extracted netlist of that run gives 25.2 fF of wiring. Of this, 13.5 fF goes to the VSS and VDD nets, 7.6 fF to the 64 wordlines and 3.8 fF to the Q nodes. The hand estimate has 15.4 fF of Metal3 against the 13.5 fF to the supplies. It has no part for the 11.4 fF to the wordlines and Q nodes, which reach the contacts and the short Metal1 and Metal2 pieces of BL in each tile rather than the Metal3 rail. The devices take the remaining 13.9 fF of the extraction, against 19.3 fF by hand, because the overlap is an upper bound and the extracted devices carry pre_layout = 0. With `--pre-layout 0` the overlap falls to 6.04 fF and the total to 32.0 fF, and the extraction is then 1.22 times the hand total.
 
-The project's floorplan wiring model, run on the painted column by `python3 doc/runs/bitline_cap/hand.py --floorplan`, gives 22.5 fF of wiring on BL, against the 25.1 fF that the extraction lists. The model follows every shape of the net, so it includes the Metal1 and Metal2 pieces that this estimate leaves out. Its sidewall part for the Metal3 rail is much smaller than the one here, though. On each side of a piece it counts only the nearest facing shape, and for most pieces of the rail that is a via pad of the VSS or VDD rail, 5 nm nearer than the rail and 0.29 um long, which hides the rail behind it. The two wiring totals therefore agree less well than they seem.
+The project's floorplan wiring model, run on the painted column by `python3 doc/runs/bitline_cap/hand.py --floorplan`, gives 22.5 fF of wiring on BL, against the 25.2 fF that the extraction lists. The model follows every shape of the net, so it includes the Metal1 and Metal2 pieces that this estimate leaves out. Its sidewall part for the Metal3 rail is much smaller than the one here, though. On each side of a piece it counts only the nearest facing shape, and for most pieces of the rail that is a via pad of the VSS or VDD rail, 5 nm nearer than the rail and 0.29 um long, which hides the rail behind it. The two wiring totals therefore agree less well than they seem.
 
 `--corner` takes another corner of the square-law fit together with its library of the kit, for example `--corner ss_1v08_m55`, which raises the junctions by 8% and lowers the overlap by 4%. tests/test_bitline_hand.py checks the formulas on a small model card, that the defaults follow the drawn column, the limits of the sidewall rule, the fit's finger range and the bias, the comparison just inside and just outside a factor of 2 in both directions, and that a missing or garbled parameter, file, column or measured value fails.
 

@@ -18,12 +18,13 @@ One run of each bench, on one core (`taskset -c 6`), in a copy of the run folder
 | leakage | both extracted netlists, ff_1v32_125 and ff_1v08_125 | 0.33 to 0.41 | 2 |
 | cell_read | two instances of the extracted lp_column64 with wire resistance, ss_1v08_m55 | 3.1 to 3.3 | 17 |
 | bitline_cap | the extracted lp_column64, ss_1v08_m55 | 2.5 to 2.6 | 1 |
+| restore | the extracted lp_column64, ss_1v08_m55 and ss_1v08_125 | 10.3 to 12.5 | 17 |
 
 On the first floorplan the same runs took 1.44 to 1.77 core-seconds.
 
 The offset bench must stay under 2 core-seconds a run. It runs 8 transients of 2.6 ns, of about 70 time points each, and ngspice takes about 0.4 s to read the models.
 
-The cell_read and bitline_cap rows were measured on 2026-12-23 with `taskset -c 6`, three runs each, in copies of the run folders of `signoff sim`. cell_read takes one DC operating point of two columns of 387 devices and about 1,400 wire resistors each, and bitline_cap two AC points of one column.
+The cell_read and bitline_cap rows were measured on 2026-12-23 with `taskset -c 6`, three runs each, in copies of the run folders of `signoff sim`. cell_read takes one DC operating point of two columns of 387 devices and about 1,400 wire resistors each, and bitline_cap two AC points of one column. The restore row was measured the same way, once at each of two corners and once more at the first; it runs one transient of 600 ps with a 2 ps step.
 
 The sense, wake and leakage rows were measured on the tree of issue 13 (sense and wake with `taskset -c 6`, leakage as given in the leakage document). The sense bench runs one transient of 5 ns with four instances and a 5 ps step. The wake bench runs 20 transients of 0.6 to 2.5 ns, one for each SAE time of its grid, with four instances and a 10 ps step.
 

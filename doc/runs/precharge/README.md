@@ -8,7 +8,7 @@ The hand estimate is the linear RC of "Bitcell tile and column", section "Precha
 
 | run | corner | sizes | BL at the start | judged |
 |---|---|---|---|---|
-| sweep/0.50 to sweep/2.00 | ss, 1.08 V, -55 C | finger widths in steps of 0.05 um | VDD - 400 mV | the choice of width |
+| sweep/0.50 to sweep/3.00 | ss, 1.08 V, -55 C | finger widths in steps of 0.05 um | VDD - 400 mV | the choice of width |
 | restore.ss_1v08_m55 | ss, 1.08 V, -55 C | the record | VDD - 400 mV | at most 250 ps, and within a factor of 2 of the hand estimate |
 | restore.tt | tt, 1.2 V, 25 C | the record | VDD - 400 mV | within a factor of 2 of the hand estimate |
 | restore.ss_1v08_125 | ss, 1.08 V, 125 C | the record | VDD - 400 mV | printed |
@@ -19,36 +19,37 @@ In amp.sp the schematic of lp_sa_deq hangs on the bitlines with 10 fF on each ou
 
 ## Running
 
-    make -C doc/runs/precharge -j2 choose
-    make -C doc/runs/precharge -j2
+    make -C doc/runs/precharge -j3 choose
+    make -C doc/runs/precharge -j3
 
-`choose` runs the sweep and writes the narrowest width that meets 250 ps at ss, 1.08 V, -55 C into ledger_pair/data/lp_bl_precharge.toml. It refuses a sweep in which no width meets the budget, and one whose narrowest width already meets it, because that sweep does not bracket the choice. `make -C doc/runs/precharge -j2 sweep` prints the same table without writing the record. The default target runs the five runs at the record's width and compares them with the hand estimate. It fails when a judged figure misses, or when a run was made with another width than the record's.
+`choose` runs the sweep and writes the narrowest width that meets 245 ps at ss, 1.08 V, -55 C into ledger_pair/data/lp_bl_precharge.toml, keeping 2% of the 250 ps budget for the extracted column. It refuses a sweep in which no width meets the budget, and one whose narrowest width already meets it, because that sweep does not bracket the choice. `make -C doc/runs/precharge -j3 sweep` prints the same table without writing the record. The default target runs the five runs at the record's width and compares them with the hand estimate. It fails when a judged figure misses, or when a run was made with another width than the record's.
 
-CBL_FF=... sets the lumped capacitance of each line (30 fF, the plan's figure, until the extraction of lp_column64 gives its own). Each run gets its own folder under /tmp/precharge (RUN=... moves it) with the kit's .spiceinit, PDK=ihp-sg13g2 and one thread, so -j2 keeps at most two ngspice processes. The amp run takes the schematic netlist from build/netlist/lp_sa_deq.spice, which the repository's Makefile brings up to date first, and AMP_NETLIST=... points it elsewhere. The 31 sweep runs take about 8 s with -j2 and the other five about 3 s. `python3 precharge.py hand --width 1.45 --corner tt` prints the hand estimate alone. tests/test_precharge.py covers the measurement, the hand estimate, the choice and the comparison, and runs one deck on the kit.
+CBL_FF=... sets the lumped capacitance of each line (36 fF, the extracted bitline of lp_column64 less its precharge drains). Each run gets its own folder under /tmp/precharge (RUN=... moves it) with the kit's .spiceinit, PDK=ihp-sg13g2 and one thread, so -j3 keeps at most three ngspice processes. The amp run takes the schematic netlist from build/netlist/lp_sa_deq.spice, which the repository's Makefile brings up to date first, and AMP_NETLIST=... points it elsewhere. The 51 sweep runs take about 9 s with -j3 and the other five about 3 s. `python3 precharge.py hand --width 1.8 --corner tt --cbl-ff 36` prints the hand estimate alone. tests/test_precharge.py covers the measurement, the hand estimate, the choice and the comparison, and runs one deck on the kit.
 
 ## Results
 
-From `make -C doc/runs/precharge -j2 choose` and `make -C doc/runs/precharge -j2` on 2026-12-23 with 30 fF on each line. The sweep at ss, 1.08 V, -55 C:
+From `make -C doc/runs/precharge -j3 choose` and `make -C doc/runs/precharge -j3` on 2026-12-23 with 36 fF on each line, the extracted bitline of lp_column64 less its precharge drains. The sweep at ss, 1.08 V, -55 C:
 
 | finger width, um | hand, ps | simulated, ps |
 |---|---|---|
-| 0.50 | 550.2 | 602.1 |
-| 1.00 | 290.6 | 332.3 |
-| 1.25 | 235.7 | 277.0 |
-| 1.40 | 212.1 | 253.2 |
-| 1.45 | 205.4 | 246.3 |
-| 1.50 | 199.1 | 239.9 |
-| 1.75 | 172.9 | 213.2 |
-| 2.00 | 153.3 | 193.1 |
+| 0.50 | 657.1 | 712.9 |
+| 1.00 | 345.5 | 389.2 |
+| 1.50 | 235.7 | 278.3 |
+| 1.75 | 204.3 | 246.3 |
+| 1.80 | 199.1 | 241.0 |
+| 2.00 | 180.7 | 222.2 |
+| 3.00 | 125.8 | 165.3 |
 
-The record holds 1.45 um. At that width:
+The record holds 1.80 um, the narrowest width that meets 245 ps on the schematic. The sweep keeps 2% of the 250 ps budget for the extracted column: at 1.75 um the schematic gave 246.3 ps and the restore bench on the extracted column 250.14 ps, because the column's bitline resistance and distributed load slow it by about 1.5%. At 1.80 um:
 
 | run | swing at PCB = VDD/2, mV | hand, ps | simulated, ps | ratio | level, ps | difference, ps |
 |---|---|---|---|---|---|---|
-| restore.ss_1v08_m55 | 422 | 205.4 | 246.3 | 1.20 | 246.3 | 181.6 |
-| restore.tt | 425 | 163.3 | 196.1 | 1.20 | 196.1 | 137.3 |
-| restore.ss_1v08_125 | 421 | 242.0 | 285.5 | 1.18 | 285.5 | 204.8 |
-| write.ss_1v08_m55 | 1099 | 260.6 | 338.5 | 1.30 | 338.5 | 265.4 |
-| amp.ss_1v08_m55 | 416 | | 859.5 | | 612.5 | 859.5 |
+| restore.ss_1v08_m55 | 423 | 199.1 | 241.0 | 1.21 | 241.0 | 177.5 |
+| restore.tt | 426 | 158.3 | 192.2 | 1.21 | 192.2 | 134.4 |
+| restore.ss_1v08_125 | 422 | 234.6 | 279.6 | 1.19 | 279.6 | 200.3 |
+| write.ss_1v08_m55 | 1100 | 252.6 | 330.3 | 1.31 | 330.3 | 258.8 |
+| amp.ss_1v08_m55 | 418 | | 823.2 | | 567.0 | 823.2 |
 
-In amp.ss_1v08_m55, SO and SOB come within 5 mV of VDD 732.6 ps and within 0.2 mV of each other 1009.8 ps after PCB falls.
+In amp.ss_1v08_m55, SO and SOB come within 5 mV of VDD 710.3 ps and within 0.2 mV of each other 984.0 ps after PCB falls.
+
+The plan's lumped 30 fF had chosen 1.45 um (246.3 ps), and the first extraction of the column, whose VSS rails still ran 0.22 um from the bitlines, 2.2 um on 45 fF. benches/restore.sp repeats the restore on the extracted column at every corner in each sign-off run (doc/bitcell.md, section Precharge).
