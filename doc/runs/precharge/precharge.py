@@ -2,16 +2,15 @@
 
 import argparse
 import math
-import os
 import re
 import shutil
 import sys
-import tempfile
 import tomllib
 from pathlib import Path
 
 from ledger_pair import square_law
 from ledger_pair.cells import RecordError, read_record
+from ledger_pair.sizing import write_whole
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent.parent
@@ -363,15 +362,7 @@ def write_record(path, text):
     path = Path(path)
     if not path.parent.is_dir():
         raise PrechargeError(f"there is no folder {path.parent} for {path}")
-    handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.", dir=path.parent)
-    try:
-        with os.fdopen(handle, "w") as stream:
-            stream.write(text)
-        os.chmod(temporary, 0o644)
-        os.replace(temporary, path)
-    except BaseException:
-        Path(temporary).unlink(missing_ok=True)
-        raise
+    write_whole(path, text)
 
 
 # command line
