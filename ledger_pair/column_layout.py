@@ -46,10 +46,6 @@ class Pen:
         a, b = self.y(y1), self.y(y2)
         self.paint.rect(layer, x1, min(a, b), x2, max(a, b))
 
-    def label(self, text, layer, x, y, half=16):
-        y = self.y(y)
-        self.paint.label(text, layer, x - half, y - half, x + half, y + half)
-
     def contact(self, kind, x, y, sideways=False):
         if kind == "pc":
             self.rect("poly", x - POLY_PAD, y - POLY_PAD, x + POLY_PAD, y + POLY_PAD)
@@ -128,6 +124,10 @@ class Tile:
                 raise LayoutError(f"{name}: width {d.w} um is below Act.a ({r.Act_a * r.GRID_UM:.2f} um)")
             if d.l < r.Gat_a * r.GRID_UM - 1e-9:
                 raise LayoutError(f"{name}: length {d.l} um is below Gat.a ({r.Gat_a * r.GRID_UM:.2f} um)")
+        if device("mpgl").w < CONTACT_REGION * r.GRID_UM - 1e-9:
+            raise LayoutError(f"mpgl: width {device('mpgl').w} um is narrower than a contact needs "
+                              f"({CONTACT_REGION * r.GRID_UM:.2f} um); the tile widens only the pull-up around its "
+                              f"contacts")
         if device("mpdl").w < device("mpgl").w - 1e-9:
             raise LayoutError(f"mpdl: width {device('mpdl').w} um is below the pass gate's {device('mpgl').w} um; "
                               f"the tile widens its NMOS diffusion from the pass gate to the pull-down")
@@ -208,12 +208,6 @@ def tile_paint(t, y0=0, flip=False):
     return paint
 
 
-def rails(paint, t, y1, y2):
-    """The Metal3 columns of BL, BLB, VDD and VSS from y1 to y2."""
-    for x in (t.vss_rail, t.bl_rail, t.xp, t.width - t.xp, t.width - t.bl_rail, t.width - t.vss_rail):
-        paint.rect("m3", x - HALF_VIA, y1, x + HALF_VIA, y2)
-
-
 RAIL_NETS = ("VSS", "BL", "VDD", "VDD", "BLB", "VSS")
 
 
@@ -222,7 +216,7 @@ def rail_xs(t):
 
 
 class Strap:
-    """Substrate and NWell taps between two groups of rows; the tiles on both sides meet it with their BL edge."""
+    """Substrate and NWell taps between two groups of rows, which meet it with the same edge on both sides."""
 
     def __init__(self, t):
         # tile diffusion reaches CONTACT_END into the strap

@@ -67,6 +67,7 @@ def test_column_labels_every_port_once():
     ({"pass": (0.6, 0.13, 2)}, "mpgl: the tile draws one finger"),
     ({"pull_up": (0.15, 0.15, 1)}, "mpul: length 0.15 um differs from mpdl"),
     ({"pass": (0.1, 0.13, 1)}, "mpgl: width 0.1 um is below Act.a"),
+    ({"pass": (0.295, 0.13, 1)}, "mpgl: width 0.295 um is narrower than a contact needs"),
     ({"pull_down": (0.2, 0.13, 1)}, "mpdl: width 0.2 um is below the pass gate"),
     ({"pass": (0.302, 0.13, 1)}, "pass gate width 0.302 um is not on the 5 nm grid"),
 ])
