@@ -1,6 +1,6 @@
 # Run time
 
-CI must end within 60 minutes on a machine of 2 cores, and we plan the whole run for 45. The sign-off run is almost all of it. Within that the offset bench (17 corners, each with 40 mismatch samples and one run without mismatch) is 697 runs of about 1.2 core-seconds, and the wake bench 17 runs of about 16 core-seconds.
+CI must end within 60 minutes on a machine of 2 cores, and we plan the whole run for 45. The sign-off run is almost all of it. Within that the offset bench (17 corners, each with 40 mismatch samples and one run without mismatch) is 697 runs of about 1.2 core-seconds, the wake bench 17 runs of about 16 core-seconds, and the restore bench on lp_column64 17 runs of about 12 core-seconds.
 
 ## Benches
 
@@ -30,10 +30,15 @@ The sense, wake and leakage rows were measured on the tree of issue 13 (sense an
 
 ## Whole runs on two cores
 
-Measured on this machine restricted to two cores with `taskset`, on 2026-12-22 and, for the first row, 2026-12-23.
+Measured on this machine restricted to two cores with `taskset`, on 2026-12-22 and, for the first three rows, 2026-12-23. The first two ran at the same time as each other on separate cores.
 
 | run | wall time | core time | command |
 |---|---|---|---|
+| whole CI, fresh clone, empty HOME, commit aa2268d (bitcell tile, precharge set and lp_column64) | 16 min 6 s | 29.4 min | `taskset -c 4,5 .ci/run` (pip install, tests, clean build, sign-off) |
+| of that, the tests | 101 s | | `make test` |
+| of that, the spec group of the sign-off | 818 s | | |
+| of that, the faults group | 35 s | | |
+| whole CI, fresh clone, empty HOME, commit 3fb575e | 16 min 43 s | 30.1 min | `taskset -c 2,3 .ci/run` |
 | whole CI, fresh clone, empty HOME, commit 769de4a (sizing module and record-driven floorplan) | 12 min 46 s | not measured | `taskset -c 2,3 .ci/run` (pip install, tests, clean build, sign-off), 2026-12-23 |
 | of that, the tests | 66 s | | `make test` |
 | of that, the spec group of the sign-off | 665 s | | |
