@@ -88,17 +88,23 @@ def strip_dummies(devices):
     return dummies
 
 
+def checked_sizes(name, sizes, wanted):
+    """The sizes of a record that names exactly the wanted devices."""
+    missing = [key for key in wanted if key not in sizes]
+    extra = [key for key in sizes if key not in wanted]
+    if missing or extra:
+        raise RecordError(f"sizing record of {name}: "
+                          + "; ".join(part for part in (missing and f"no size for {', '.join(missing)}",
+                                                        extra and f"unknown devices {', '.join(extra)}") if part))
+    return sizes
+
+
 def sense_amp(name="lp_sa_deq", sizes=None):
     """The amplifier from a sizing record; lp_sa_deq has the DEQ PMOS, lp_sa_conv not."""
     if sizes is None:
         sizes = read_record(RECORDS / f"{name}.toml")
     wanted = [device for device in SA_DEVICES if name == "lp_sa_deq" or device not in DEQ_DEVICES]
-    missing = [device for device in wanted if device not in sizes]
-    extra = [device for device in sizes if device not in wanted]
-    if missing or extra:
-        raise RecordError(f"sizing record of {name}: "
-                          + "; ".join(part for part in (missing and f"no size for {', '.join(missing)}",
-                                                        extra and f"unknown devices {', '.join(extra)}") if part))
+    checked_sizes(name, sizes, wanted)
     devices = {}
     for device in wanted:
         model, d, g, s, b = SA_DEVICES[device]
@@ -127,16 +133,6 @@ PRECHARGE_DEVICES = {
 PRECHARGE_PORTS = [Port("BL", "inout"), Port("BLB", "inout"), Port("PCB", "input"), Port("VDD", "supply")]
 
 COLUMN_ROWS = 64
-
-
-def checked_sizes(name, sizes, wanted):
-    missing = [key for key in wanted if key not in sizes]
-    extra = [key for key in sizes if key not in wanted]
-    if missing or extra:
-        raise RecordError(f"sizing record of {name}: "
-                          + "; ".join(part for part in (missing and f"no size for {', '.join(missing)}",
-                                                        extra and f"unknown devices {', '.join(extra)}") if part))
-    return sizes
 
 
 def bitcell_devices(sizes=None, row=None):

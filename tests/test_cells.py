@@ -75,3 +75,22 @@ def test_ports_in_order():
 def test_unknown_cell_names_the_known_cells():
     with pytest.raises(KeyError, match="nocell.*known cells: lp_bitcell, lp_bl_precharge, lp_column64, lp_sa_conv, lp_sa_deq"):
         cells.get("nocell")
+
+
+@pytest.mark.parametrize("build, sizes, words", [
+    (cells.bitcell, {"pass": (0.3, 0.13, 1), "pull_down": (0.45, 0.13, 1)}, "lp_bitcell: no size for pull_up"),
+    (cells.bitcell, {"pass": (0.3, 0.13, 1), "pull_down": (0.45, 0.13, 1), "pull_up": (0.15, 0.13, 1),
+                     "mpgl": (0.3, 0.13, 1)}, "lp_bitcell: unknown devices mpgl"),
+    (cells.precharge, {"mprl": (1.8, 0.13, 1), "mprr": (1.8, 0.13, 1)}, "lp_bl_precharge: no size for mpeq"),
+])
+def test_column_records_name_exactly_their_devices(build, sizes, words):
+    with pytest.raises(cells.RecordError, match=words):
+        build(sizes)
+
+
+def test_column_rows_carry_their_own_nets():
+    column = cells.column(2, None, None)
+    assert [port.name for port in column.ports] == ["BL", "BLB", "PCB", "WL0", "WL1", "VDD", "VSS"]
+    device = column.device("mpgl_1")
+    assert (device.d, device.g, device.s) == ("BL", "WL1", "Q1")
+    assert column.device("mpdr_0").g == "Q0"
