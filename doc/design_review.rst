@@ -94,7 +94,7 @@ Second review: the replica timer and the split row
      - open
    * - 17
      - The read bitline was shorter than 64 rows.
-     - lp_column64 gives the uncut 64-row bitline pair, 39.0 fF on BL and on BLB at tt in the extracted netlist (benches/bitline_cap.sp, own row bitline_match). The split bench that reads a row on it, with the replica segment from a second column, comes in step 6. Pending row review:uncut_bitline.
+     - lp_column64 gives the uncut 64-row bitline pair, 39.1 fF on BL and on BLB at tt in the extracted netlist (benches/bitline_cap.sp, own rows bitline_match, bitline_cap_bl and bitline_cap_blb, sign-off run of this tree). The split bench that reads a row on it, with the replica segment from a second column, comes in step 6. Pending row review:uncut_bitline.
      - open
 
 Third review: the strip floorplan, the timer's word load and the floors
