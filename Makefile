@@ -30,15 +30,12 @@ build/netlist/%.spice: build/xschem/%.sch
 	@grep -q '^.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
 # the amplifiers and the column cells have their own layout writers
-$(SA_CELLS:%=build/mag/%.mag): build/mag/%.mag: $(SOURCES)
-	@mkdir -p build/mag
-	$(PYTHON) -m ledger_pair.sa_layout $* build/mag
-	cd build/mag && rm -f $*.mag $*.gds && magic -dnull -noconsole -rcfile $(MAGICRC) $*.tcl > $*.magic.log 2>&1
-	@test -s $@ || { echo "magic wrote no $@, see build/mag/$*.magic.log"; exit 1; }
+$(SA_CELLS:%=build/mag/%.mag): LAYOUT_WRITER := sa_layout
+$(COLUMN_CELLS:%=build/mag/%.mag): LAYOUT_WRITER := column_layout
 
-$(COLUMN_CELLS:%=build/mag/%.mag): build/mag/%.mag: $(SOURCES)
+build/mag/%.mag: $(SOURCES)
 	@mkdir -p build/mag
-	$(PYTHON) -m ledger_pair.column_layout $* build/mag
+	$(PYTHON) -m ledger_pair.$(LAYOUT_WRITER) $* build/mag
 	cd build/mag && rm -f $*.mag $*.gds && magic -dnull -noconsole -rcfile $(MAGICRC) $*.tcl > $*.magic.log 2>&1
 	@test -s $@ || { echo "magic wrote no $@, see build/mag/$*.magic.log"; exit 1; }
 

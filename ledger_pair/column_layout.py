@@ -347,7 +347,7 @@ def strap_rows(t, s, rows):
     raise LayoutError(f"no strap spacing keeps a {t.height * r.GRID_UM:.3f} um tile within LU.b")
 
 
-def column_paint(column_cell, bitcell_cell, precharge_cell, rows):
+def column_paint(bitcell_cell, precharge_cell, rows):
     """Straps, tiles and the precharge set from the bottom up, with rails and labels."""
     t = Tile(bitcell_cell)
     s = Strap(t)
@@ -424,7 +424,7 @@ def build(name):
     if name == "lp_bl_precharge":
         return cell, *precharge_cell_paint(cell)
     rows = sum(1 for port in cell.ports if port.name.startswith("WL"))
-    return cell, *column_paint(cell, cells.bitcell(), cells.precharge(), rows)
+    return cell, *column_paint(cells.bitcell(), cells.precharge(), rows)
 
 
 def size_lines(name, paint, info):

@@ -20,8 +20,7 @@ PRECHARGE = {name: (1.0, 0.13, 1) for name in ("mprl", "mprr", "mpeq")}
 
 
 def column_of(bitcell_sizes, rows=4, precharge_sizes=PRECHARGE):
-    return column_layout.column_paint(cells.column(rows, bitcell_sizes, precharge_sizes),
-                                      cells.bitcell(bitcell_sizes), cells.precharge(precharge_sizes), rows)
+    return column_layout.column_paint(cells.bitcell(bitcell_sizes), cells.precharge(precharge_sizes), rows)
 
 
 @pytest.mark.parametrize("name", BITCELLS)
