@@ -135,13 +135,17 @@ PRECHARGE_PORTS = [Port("BL", "inout"), Port("BLB", "inout"), Port("PCB", "input
 COLUMN_ROWS = 64
 
 
-def bitcell_devices(sizes=None, row=None):
-    """The six devices of one tile; in a column, names and inner nets carry the row."""
+def bitcell_devices(sizes=None, row=None, column=None):
+    """The six devices of one tile; in a column, names and inner nets carry the row, in an array the column too."""
     if sizes is None:
         sizes = read_record(RECORDS / "lp_bitcell.toml")
     checked_sizes("lp_bitcell", sizes, ("pass", "pull_down", "pull_up"))
     suffix = "" if row is None else f"_{row}"
     rename = {} if row is None else {"Q": f"Q{row}", "QB": f"QB{row}", "WL": f"WL{row}"}
+    if column is not None:
+        suffix += f"_{column}"
+        rename.update({"Q": f"Q{row}_{column}", "QB": f"QB{row}_{column}",
+                       "BL": f"BL{column}", "BLB": f"BLB{column}"})
     devices = []
     for name, (role, model, d, g, s, b) in BITCELL_DEVICES.items():
         d, g, s = (rename.get(net, net) for net in (d, g, s))
@@ -151,6 +155,13 @@ def bitcell_devices(sizes=None, row=None):
 
 def bitcell(sizes=None):
     return Cell("lp_bitcell", list(BITCELL_PORTS), bitcell_devices(sizes))
+
+
+def renamed(devices, suffix, nets):
+    """Devices with suffix on their names and nets renamed, for a cell placed in a larger one."""
+    return [Device(device.name + suffix, device.model, *(nets.get(net, net) for net in
+                                                         (device.d, device.g, device.s, device.b)),
+                   device.w, device.l, device.ng, device.dummy) for device in devices]
 
 
 def precharge_devices(sizes=None):
@@ -174,12 +185,49 @@ def column(rows=COLUMN_ROWS, bitcell_sizes=None, precharge_sizes=None):
     return Cell(f"lp_column{rows}", ports, devices + precharge_devices(precharge_sizes))
 
 
+ARRAY_ROWS = 16
+ARRAY_COLUMNS = 2
+
+
+def array_ports(rows=ARRAY_ROWS, columns=ARRAY_COLUMNS):
+    ports = []
+    for column in range(columns):
+        ports += [Port(f"BL{column}", "inout"), Port(f"BLB{column}", "inout")]
+    ports.append(Port("PCB", "input"))
+    ports += [Port(f"WL{row}", "input") for row in range(rows)]
+    ports += [Port("SAE", "input"), Port("PD", "input")]
+    for column in range(columns):
+        ports += [Port(f"DO{column}", "output"), Port(f"DOB{column}", "output")]
+    ports += [Port("VDD", "supply"), Port("VSS", "supply")]
+    return ports
+
+
+def array(rows=ARRAY_ROWS, columns=ARRAY_COLUMNS, bitcell_sizes=None, precharge_sizes=None, amplifier=None):
+    """lp_array16x2: columns of tiles, each with its precharge set and an lp_sa_deq on its bitline pair.
+
+    The amplifier's inner nets and every device name carry the column, so
+    that the schematic is flat like the layout that Magic extracts.
+    """
+    amplifier = amplifier or sense_amp("lp_sa_deq")
+    devices = []
+    for column in range(columns):
+        for row in range(rows):
+            devices += bitcell_devices(bitcell_sizes, row, column)
+        bitlines = {"BL": f"BL{column}", "BLB": f"BLB{column}"}
+        devices += renamed(precharge_devices(precharge_sizes), f"_{column}", bitlines)
+        inner = {net: f"{net}_{column}" for net in amplifier.nets() if net not in ("SAE", "PD", "VDD", "VSS")}
+        inner.update(bitlines, Q=f"DO{column}", QB=f"DOB{column}")
+        devices += renamed(amplifier.devices, f"_{column}", inner)
+    return Cell(f"lp_array{rows}x{columns}", array_ports(rows, columns), devices)
+
+
 CELLS = {
     "lp_sa_deq": lambda: sense_amp("lp_sa_deq"),
     "lp_sa_conv": lambda: sense_amp("lp_sa_conv"),
     "lp_bitcell": bitcell,
     "lp_bl_precharge": precharge,
     "lp_column64": column,
+    "lp_array16x2": array,
 }
 
 

@@ -73,7 +73,7 @@ def test_ports_in_order():
 
 
 def test_unknown_cell_names_the_known_cells():
-    with pytest.raises(KeyError, match="nocell.*known cells: lp_bitcell, lp_bl_precharge, lp_column64, lp_sa_conv, lp_sa_deq"):
+    with pytest.raises(KeyError, match="nocell.*known cells: lp_array16x2, lp_bitcell, lp_bl_precharge, lp_column64, lp_sa_conv, lp_sa_deq"):
         cells.get("nocell")
 
 
@@ -94,3 +94,33 @@ def test_column_rows_carry_their_own_nets():
     device = column.device("mpgl_1")
     assert (device.d, device.g, device.s) == ("BL", "WL1", "Q1")
     assert column.device("mpdr_0").g == "Q0"
+
+
+# the 16 by 2 array
+
+ARRAY = cells.get("lp_array16x2")
+
+
+def test_array_holds_every_tile_precharge_and_amplifier():
+    names = [device.name for device in ARRAY.devices]
+    assert len(names) == len(set(names))
+    assert len(ARRAY.devices) == 2 * (16 * 6 + 3 + len(CELL.devices))
+    for column in (0, 1):
+        assert ARRAY.device(f"mpgl_15_{column}").d == f"BL{column}"
+        assert ARRAY.device(f"mprr_{column}").d == f"BLB{column}"
+        assert ARRAY.device(f"mp1_{column}").s == f"BL{column}"
+        assert ARRAY.device(f"mp3_{column}").s == f"BLB{column}"
+
+
+def test_array_amplifiers_keep_their_inner_nets_apart():
+    assert (ARRAY.device("mn1_0").s, ARRAY.device("mn1_1").s) == ("SM_0", "SM_1")
+    assert (ARRAY.device("mph_0").d, ARRAY.device("mph_1").d) == ("VV_0", "VV_1")
+    assert (ARRAY.device("mnq_0").d, ARRAY.device("mnqb_1").d) == ("DO0", "DOB1")
+    assert {ARRAY.device(f"mn4_{column}").g for column in (0, 1)} == {"SAE"}
+
+
+def test_array_rows_share_wordlines_across_columns():
+    for row in (0, 15):
+        gates = {ARRAY.device(f"{name}_{row}_{column}").g for name in ("mpgl", "mpgr") for column in (0, 1)}
+        assert gates == {f"WL{row}"}
+    assert ARRAY.device("mpdl_3_1").g == "QB3_1"
