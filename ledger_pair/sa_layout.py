@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 from . import cells
 from . import rules as r
-from .layout import LayoutError, Paint, guard_ring, tap_strip, write_tcl
+from .layout import RING_W, LayoutError, Paint, guard_ring, tap_strip, write_tcl
 
 # All coordinates are 5 nm grid units, x from the cell's axis, y from its middle.
 # Every one of them follows from the device sizes through Geometry below.
@@ -179,6 +179,17 @@ class Geometry:
         self.nwell_x = -end_left + 72
         self.tap_x = self.nwell_x - r.NW_e
         self.ring_inner_x = self.nwell_x + 50
+
+        # pins on the cell's edges, for a column above: BL in Metal3 along the
+        # ring's outer edge, SAE in Metal3 and PD in Metal2 out of the sides.
+        # A two-finger pass PMOS puts its BL contact between two SO contacts,
+        # whose Metal2 and Metal3 leave it no way out, so it gets no BL pin.
+        self.bl_pin = self.chain[-1].nets[-1] == "BL"
+        self.edge_x = self.ring_inner_x + RING_W
+        self.edge_y = self.ring_inner_y + RING_W
+        self.bl_pin_x = -self.edge_x + 20
+        self.bl_pin_y = (self.end_pad + PAD_SHORT + self.pd_pad - PAD_SHORT) // 2
+        self.sae_pin_y = self.end_pad // 2
 
         # the crossing of the cross-couple
         self.riser_x = -self.x[8]       # gate pad vias, inner side of the strips
@@ -405,7 +416,17 @@ def pass_chain(pen, g, side, deq):
     pen.rect("m3", min(so) - PAD_LONG, y - PAD_SHORT, g.strip_x + PAD_LONG, y + PAD_SHORT)
     pen.rect("m3", g.strip_x - PAD_LONG, min(g.p_contact, y) - PAD_SHORT, g.strip_x + PAD_LONG,
              max(g.p_contact, y) + PAD_SHORT)
-    pen.label("BL", "metal1", contacts[nets.index("BL")], y)
+    bl = contacts[nets.index("BL")]
+    pen.label("BL", "metal1", bl, y)
+
+    # BL pin: left of the outer contact between the SAE pad and the PD bus,
+    # where Metal2 and Metal3 are free, then out to the ring's outer edge
+    if g.bl_pin:
+        pin_x, pin_y = bl - 32, g.bl_pin_y
+        pen.rect("m1", pin_x, pin_y - 16, bl, pin_y + 16)
+        pen.via((1, 2), pin_x, pin_y, upright=True)
+        pen.rect("m3", g.bl_pin_x - 20, pin_y - 20, pin_x, pin_y + 20)
+        pen.rect("m3", g.bl_pin_x - 20, pin_y - 20, g.bl_pin_x + 20, g.edge_y)
 
     # SM down to the strap over the N strip
     if deq:
@@ -479,8 +500,13 @@ def left_half(g, upper_side, lower_side):
     upper.via((1, 1), g.sae_x, 0, upright=True)
     upper.rect("m1", g.sae_x - 31, -31, g.sae_x + 31, 31)
 
-    # PD and VDD from the upper half to the lower half, VSS to the ring
+    # SAE pin on the side edge
+    upper.via((2, 2), g.sae_x, g.sae_pin_y, upright=True)
+    upper.rect("m3", -g.edge_x, g.sae_pin_y - 20, g.sae_x, g.sae_pin_y + 20)
+
+    # PD and VDD from the upper half to the lower half, VSS to the ring, PD out to the side edge
     upper.rect("m2", g.pd_x - 20, -g.pd_pad - PAD_SHORT, g.pd_x + 20, g.pd_pad + PAD_SHORT)
+    upper.rect("m2", -g.edge_x, g.pd_pad - PAD_SHORT, g.pd_x, g.pd_pad + PAD_SHORT)
     middle = (g.tap[0] + g.tap[1]) // 2
     upper.rect("m4", g.vdd_x - 20, -middle, g.vdd_x + 20, middle)
     upper.rect("m1", -g.ring_inner_x, g.n_contact - 26, g.x[0] + 16, g.n_contact + 26)
