@@ -2,7 +2,8 @@
 PYTHON ?= python3
 SA_CELLS := lp_sa_deq lp_sa_conv
 COLUMN_CELLS := lp_bitcell lp_bl_precharge lp_column64
-CELLS := $(SA_CELLS) $(COLUMN_CELLS)
+ARRAY_CELLS := lp_array16x2
+CELLS := $(SA_CELLS) $(COLUMN_CELLS) $(ARRAY_CELLS)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 SOURCES := $(wildcard ledger_pair/*.py) $(wildcard ledger_pair/data/*.toml)
@@ -29,9 +30,10 @@ build/netlist/%.spice: build/xschem/%.sch
 		-o ../netlist -N $*.spice $*.sch
 	@grep -q '^.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
-# the amplifiers and the column cells have their own layout writers
+# the amplifiers, the column cells and the array have their own layout writers
 $(SA_CELLS:%=build/mag/%.mag): LAYOUT_WRITER := sa_layout
 $(COLUMN_CELLS:%=build/mag/%.mag): LAYOUT_WRITER := column_layout
+$(ARRAY_CELLS:%=build/mag/%.mag): LAYOUT_WRITER := array_layout
 
 build/mag/%.mag: $(SOURCES)
 	@mkdir -p build/mag

@@ -347,11 +347,8 @@ def strap_rows(t, s, rows):
     raise LayoutError(f"no strap spacing keeps a {t.height * r.GRID_UM:.3f} um tile within LU.b")
 
 
-def column_paint(bitcell_cell, precharge_cell, rows):
-    """Straps, tiles and the precharge set from the bottom up, with rails and labels."""
-    t = Tile(bitcell_cell)
-    s = Strap(t)
-    p = Precharge(precharge_cell, t)
+def column_stack(t, s, p, rows):
+    """Straps, tiles and the precharge set from the bottom up, without rails or labels."""
     starts = strap_rows(t, s, rows)
     paint = Paint()
     y = 0
@@ -366,13 +363,25 @@ def column_paint(bitcell_cell, precharge_cell, rows):
         y += t.height
     paint.rects += strap_paint(t, s, y).rects
     y += s.height
-    top = y
-    paint.rects += precharge_paint(t, p, top).rects
+    paint.rects += precharge_paint(t, p, y).rects
+    return paint, {"tile": t, "strap": s, "precharge": p, "straps": starts + [rows], "wl_tracks": wl_tracks,
+                   "top": y, "height": y + p.height}
 
-    # rails: VSS ends at the last strap, BL and BLB at their precharge vias, VDD at the precharge tap
-    xs = rail_xs(t)
-    ends = {"VSS": top, "BL": top + p.route + HALF_VIA, "BLB": top + p.route + HALF_VIA,
+
+def rail_ends(t, p, top):
+    """Upper end of each rail: VSS at the last strap, BL and BLB at their precharge vias, VDD at the precharge tap."""
+    return {"VSS": top, "BL": top + p.route + HALF_VIA, "BLB": top + p.route + HALF_VIA,
             "VDD": top + (p.tap_low + p.tap_high) // 2 + HALF_VIA}
+
+
+def column_paint(bitcell_cell, precharge_cell, rows):
+    """The column with rails and labels."""
+    t = Tile(bitcell_cell)
+    p = Precharge(precharge_cell, t)
+    paint, info = column_stack(t, Strap(t), p, rows)
+    top = info["top"]
+    xs = rail_xs(t)
+    ends = rail_ends(t, p, top)
     for x, net in zip(xs, RAIL_NETS):
         paint.rect("m3", x - HALF_VIA, 0, x + HALF_VIA, ends[net])
 
@@ -382,10 +391,9 @@ def column_paint(bitcell_cell, precharge_cell, rows):
         if net not in labelled:
             paint.label(net, "metal3", x - 16, 4, x + 16, 36)
             labelled.add(net)
-    for row, track in enumerate(wl_tracks):
+    for row, track in enumerate(info["wl_tracks"]):
         paint.label(f"WL{row}", "metal2", t.xc - 16, track - 16, t.xc + 16, track + 16)
     paint.label("PCB", "metal1", p.pcb_x - 16, top + p.bar_y - 16, p.pcb_x + 16, top + p.bar_y + 16)
-    info = {"tile": t, "strap": s, "precharge": p, "straps": starts + [rows], "height": top + p.height}
     return paint, info
 
 

@@ -28,6 +28,19 @@ class Paint:
     def label(self, text, layer, x1, y1, x2, y2):
         self.labels.append((text, layer, x1, y1, x2, y2))
 
+    def placed(self, dx, dy, mirror_x=False, mirror_y=False):
+        """A copy mirrored about x = 0 and y = 0 as asked, then moved by (dx, dy)."""
+        sx, sy = (-1 if mirror_x else 1), (-1 if mirror_y else 1)
+
+        def move(x1, y1, x2, y2):
+            (a, b), (c, d) = sorted((sx * x1, sx * x2)), sorted((sy * y1, sy * y2))
+            return a + dx, c + dy, b + dx, d + dy
+
+        out = Paint()
+        out.rects = [(layer, *move(*box)) for layer, *box in self.rects]
+        out.labels = [(text, layer, *move(*box)) for text, layer, *box in self.labels]
+        return out
+
     def bbox(self):
         xs = [v for rect in self.rects for v in (rect[1], rect[3])]
         ys = [v for rect in self.rects for v in (rect[2], rect[4])]
