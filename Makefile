@@ -49,8 +49,8 @@ build/gds/%.gds: build/mag/%.mag
 
 # pictures of the layouts for the docs, committed with them
 KLAYOUT_LYP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
-WHOLE_PICTURES := $(filter-out doc/lp_column64.png,$(CELLS:%=doc/%.png))
-PICTURES := $(WHOLE_PICTURES) doc/lp_column64.png
+WHOLE_PICTURES := $(filter-out doc/lp_column64.png doc/lp_array16x2.png,$(CELLS:%=doc/%.png))
+PICTURES := $(WHOLE_PICTURES) doc/lp_column64.png doc/lp_array16x2.png
 
 pictures: $(PICTURES)
 
@@ -60,6 +60,10 @@ $(WHOLE_PICTURES): doc/%.png: build/gds/%.gds
 # the column is 70 um tall, so only its lower strap and first rows are drawn
 doc/lp_column64.png: build/gds/lp_column64.gds
 	$(PYTHON) -m ledger_pair.picture lp_column64 $< $@ --lyp $(KLAYOUT_LYP) --width 700 --window=-0.3,-0.2,4.1,5.5
+
+# the array is tall, so it is drawn narrower
+doc/lp_array16x2.png: build/gds/lp_array16x2.gds
+	$(PYTHON) -m ledger_pair.picture lp_array16x2 $< $@ --lyp $(KLAYOUT_LYP) --width 560
 
 signoff: all
 	signoff run signoff/readpath.toml

@@ -54,6 +54,12 @@ Side B is the mirror image of side A about the vertical axis. The generator draw
 
 Metal1 carries the local nets: drain straps, dummy ties, the VV strap over each PMOS strip, the VSS and VDD rails. Metal2 carries the SM and SMB straps over the NMOS strips, VV over the upper and lower PMOS strips, PD above them, and the SAE and PD columns at the row ends. The cross-couple runs in Metal3 with two Metal4 columns, not in Metal2 as the plan has it, because Metal2 over the NMOS strips is taken by the SM straps, and an SM strap in Metal1 would cross the drain strap.
 
+### Pins at the edges
+
+The ports carry their labels inside the ring, which is enough for signoff's benches, but a column above the cell must reach them from outside. BL and BLB therefore leave the outer pass contact in Metal1, go up to Metal3 between the SAE pad and the PD bus, where Metal2 and Metal3 are free, and run in Metal3 along the ring's outer edge to the top edge of the cell. SAE leaves its Metal2 column in Metal3 and PD its bus in Metal2, both out to the two side edges. VDD and VSS are reached from above with via stacks on the VDD strip under the ring and on the ring itself. The pins are drawn on both halves like everything else, so they keep the cell a mirror image, and lp_array16x2 (Array, section Layout) is built on them.
+
+A pass PMOS of two fingers puts its BL contact between two SO contacts, whose Metal2 plate and Metal3 track leave it no way out. The generator then draws no BL pin, and the array writer refuses such an amplifier, naming mp1. The chosen record has one finger, so this does not arise today, but a wider pass PMOS in two fingers will need the chain drawn as BL, SO, BL.
+
 ### The crossing of each pair
 
 SO is a drain of side A and a gate of side B, so SO and SOB must both cross the axis (design review, finding 22). In the upper half SO runs on a Metal3 track over the PMOS strips, from the left drain to the right gate contact, and SOB on a Metal3 track over the NMOS strips, from the left gate contact to the right drain. The lower half has the same two tracks flipped, with SO and SOB swapped, and one Metal4 column on each side of the axis joins the upper and lower track of each net. Each net thus has one track over PMOS and one over NMOS, of the same length, with the same neighbours under the flip.
