@@ -18,7 +18,7 @@ Plan review
      - state
    * - 1
      - The split-source latch pair cannot share diffusion, and matched nets need equal capacitance.
-     - Each strip carries the nets of one side only, and the common-centroid primitive refuses a strip shared by two nets (tests/test_layout.py). The symmetry test (ledger_pair/cap_match.py, own rows cap_match_* of signoff/readpath.toml) compares junction area and perimeter, total wiring and every coupling of SO, SM, BL and Q against SOB, SMB, BLB and QB on the extracted netlists of both cells. All pass on the strip floorplan, worst at 0.77 of the bound (sign-off run of this tree, doc/lp_sa_deq.md).
+     - Each strip carries the nets of one side only, and the common-centroid primitive refuses a strip shared by two nets (tests/test_layout.py). The symmetry test (ledger_pair/cap_match.py, own rows cap_match_* of signoff/readpath.toml) compares junction area and perimeter, total wiring and every coupling of SO, SM, BL and Q against SOB, SMB, BLB and QB on the extracted netlists of both cells. All pass on the strip floorplan, worst at 0.83 of the bound, on SO of lp_sa_conv (sign-off run of this tree).
      - covered
    * - 2
      - The area row is likely out of reach.
@@ -26,15 +26,15 @@ Plan review
      - failing
    * - 3
      - The energy row had no budget.
-     - The sense bench (benches/sense.sp) draws 58.9 fJ a sense at tt on the extracted netlist against 50 fJ, and 55.9 fJ by hand from the node capacitance and the extracted wiring (doc/sense.md, sign-off run of this tree). Pending row readpath:spec:energy. With the sizing module's record the bench draws 55.5 fJ. The module predicts 56.5 fJ and finds no record of its grid under its 45 fJ budget that meets delay and offset (Sizing of lp_sa_deq, section Energy).
+     - The sense bench (benches/sense.sp) drew 58.9 fJ a sense at tt on the extracted netlist of the starting sizes against 50 fJ (sign-off run of commit 2aea215), and 55.9 fJ by hand from the node capacitance and that run's extracted wiring. Pending row readpath:spec:energy. With the sizing module's record the bench draws 55.6 fJ (doc/sense.md, sign-off run of this tree). The module predicts 56.5 fJ and finds no record of its grid under its 45 fJ budget that meets delay and offset (Sizing of lp_sa_deq, section Energy).
      - failing
    * - 4
      - PD gating sat in the delay path.
-     - SAE drives the pass PMOS, footers and DEQ PMOS directly (tests/test_cells.py). Without gating, the sense bench still gives 218.7 ps at ss, 1.08 V, -55 C and 224.3 ps at 125 C against 200 ps on the extracted netlist, most of it after the latch has decided (doc/sense.md). Pending row readpath:spec:delay, for the sizing of step 4.
+     - SAE drives the pass PMOS, footers and DEQ PMOS directly (tests/test_cells.py). Without gating, the sense bench still gave 218.7 ps at ss, 1.08 V, -55 C and 224.3 ps at 125 C against 200 ps on the extracted netlist of the starting sizes, most of it after the latch has decided (sign-off run of commit 2aea215). With the sizing module's record it gives 191.7 and 179.2 ps there, and the row fails only at ff, 1.32 V, 125 C, where no delay is counted (doc/sense.md, sign-off run of this tree). Pending row readpath:spec:delay, for the sizing of step 4.
      - failing
    * - 5
      - The offset budget counted one mismatch term.
-     - The offset bench (benches/offset.sp) draws every mismatch term of the kit on every device of both variants, 40 fixed seeds at all 17 corners, in every sign-off run. The sign-off run of this tree gives a sigma of 8.0 to 8.6 mV against the hand sum of 7.2 to 12 mV (doc/offset.md). The sizing module's term-by-term sum comes in step 4.
+     - The offset bench (benches/offset.sp) draws every mismatch term of the kit on every device of both variants, 40 fixed seeds at all 17 corners, in every sign-off run. The sign-off run of this tree gives a sigma of 6.4 to 7.3 mV with the sizing module's record (doc/offset.md), where the first hand sum of the starting sizes gave 7.2 to 12 mV. The sizing module's term-by-term sum comes in step 4.
      - covered
    * - 6
      - CI time had no margin on 2 cores.
@@ -42,7 +42,7 @@ Plan review
      - covered
    * - 7
      - offset_total was one-sided and could miss the latch fault.
-     - offset_total is two-sided and offset_systematic is a locked row. The latch_nmos_longer fault (mn1 longer in both views) fails offset_systematic at 13 of 17 corners on the strip floorplan, and the sign-off run counts the catch (doc/offset.md).
+     - offset_total is two-sided and offset_systematic is a locked row. The latch_nmos_longer fault (mn1 longer in both views) fails offset_systematic at 12 of 17 corners on the strip floorplan, and the sign-off run counts the catch (doc/offset.md).
      - covered
    * - 8
      - The wake bench would have measured the wake-up glitch.
@@ -114,7 +114,7 @@ Third review: the strip floorplan, the timer's word load and the floors
      - open
    * - 19
      - The wiring budget did not fit the energy row.
-     - Own rows wiring_so, wiring_sob, wiring_sm and wiring_smb of both cells on the extracted netlist of the strip floorplan. SO carries 6.33 fF against 3 fF and SM 3.04 fF against 1.5 fF, with three recorded attempts in doc/lp_sa_deq.md and pending rows. The sense bench draws 58.9 fJ a sense on it at tt, against 50 fJ (doc/sense.md).
+     - Own rows wiring_so, wiring_sob, wiring_sm and wiring_smb of both cells on the extracted netlist of the strip floorplan. In the sign-off run of this tree SO carries 6.14 fF against 3 fF and SM 3.05 fF against 1.5 fF (6.33 and 3.04 fF with the starting sizes), with three recorded attempts in doc/lp_sa_deq.md and pending rows. The sense bench draws 55.6 fJ a sense on it at tt, against 50 fJ (doc/sense.md).
      - failing
    * - 20
      - The latch split lags more because mp4a hangs SM on SO.
@@ -126,7 +126,7 @@ Third review: the strip floorplan, the timer's word load and the floors
      - open
    * - 22
      - An exact mirror image cannot be drawn.
-     - The strip floorplan is drawn as a left half and its mirror, with one crossing per pair at the axis (tests/test_layout.py checks that all else is mirror-symmetric). The symmetry test passes on both cells, and offset_systematic is 0.58 to 0.82 mV at all 17 corners against 0.00 mV on the schematic (doc/offset.md).
+     - The strip floorplan is drawn as a left half and its mirror, with one crossing per pair at the axis (tests/test_layout.py checks that all else is mirror-symmetric). The symmetry test passes on both cells, and offset_systematic is 0.60 to 0.75 mV at all 17 corners in the sign-off run of this tree, against 0.00 mV on the schematic (doc/offset.md).
      - covered
 
 Cases of the second review

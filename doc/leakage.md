@@ -19,7 +19,7 @@ ngspice gives a source that delivers current a negative branch current, so the b
 
 ## Results
 
-Extracted netlists of this tree, `signoff sim signoff/readpath.toml leakage -j 2` (2026-12-22), in nA:
+Extracted netlists of the starting sizes, `signoff sim signoff/readpath.toml leakage -j 2` (2026-12-22), in nA:
 
 | corner | pd_leak_na | vdd_leak_na | bl_leak_na | blb_leak_na | conv_pd_leak_na | conv_vdd_leak_na | conv_bl_leak_na | conv_blb_leak_na |
 |---|---|---|---|---|---|---|---|---|
@@ -29,6 +29,8 @@ Extracted netlists of this tree, `signoff sim signoff/readpath.toml leakage -j 2
 At tt the bench reads 0.37 nA for lp_sa_deq and 0.34 nA for lp_sa_conv (`signoff sim signoff/readpath.toml leakage --corner tt`, 2026-12-22).
 
 lp_sa_conv draws 6.3 nA less at 1.32 V. Without the DEQ PMOS, SM and SMB are fed only through the latch NMOS, which is on with its gate at VDD, and they settle 168 mV below VDD (nodes.ff_1v32_125). The footers then see 1.15 V instead of 1.32 V and leak 8% less.
+
+The sign-off run of this tree, with the sizing module's record, reads 74.21 nA at 1.32 V and 63.72 nA at 1.08 V for lp_sa_deq, of which VDD supplies 47.52 and 40.37 nA, and 72.48 and 62.26 nA for lp_sa_conv. The paths, the hand sum and the cuts below were measured on the starting sizes.
 
 ## Leakage paths
 

@@ -125,11 +125,11 @@ The strip floorplan cut SO from 51.7 fF to 6.3 fF, but both budgets are missed b
 | lower track and risers | 0.87 |
 | Metal4 column | 0.31 |
 
-The parts at the devices (straps, gate groups, inverter gate) come to 3.56 fF before any wire crosses the axis, so no move of the tracks reaches 3 fF. The budget needs smaller gate groups and straps, which the sizing step sets, or a floorplan with shorter latch gates across the N-P gap. Three attempts on the tracks and the SM straps were made in a scratch copy of this tree, each by editing ledger_pair/sa_layout.py, building and running DRC, LVS, the symmetry test and the offset bench at tt. None was kept:
+The parts at the devices (straps, gate groups, inverter gate) come to 3.56 fF before any wire crosses the axis, so no move of the tracks reaches 3 fF. The budget needs smaller gate groups and straps, which the sizing step sets, or a floorplan with shorter latch gates across the N-P gap. Three attempts on the tracks and the SM straps were made in a scratch copy of the tree with the starting sizes, each by editing ledger_pair/sa_layout.py, building and running DRC, LVS, the symmetry test and the offset bench at tt. None was kept:
 
 | attempt | SO / SOB (fF) | SM / SMB (fF) | offset at tt | result |
 |---|---|---|---|---|
-| this tree | 6.33 / 6.36 | 3.04 / 3.06 | 0.70 mV | every check passes |
+| starting sizes, as signed off | 6.33 / 6.36 | 3.04 / 3.06 | 0.70 mV | every check passes |
 | SM straps lowered to 0.42 um, SM straight down the axis, SMB bridged over it | 6.03 / 6.06 | 2.59 / 2.79 | 3.04 mV | symmetry test fails (SM/SMB wiring 7.3 times its bound) |
 | SM straps lowered inside the strips, stepped up near the axis | 6.20 / 6.22 | 3.22 / 3.23 | 0.89 mV | passes, SM worse |
 | SOB track raised by 75 nm | 6.30 / 6.32 | 2.97 / 2.99 | 0.79 mV | Metal3 spacing error next to the gate via, under 0.1 fF gained |

@@ -51,36 +51,36 @@ From the sign-off run of this tree (`signoff run signoff/readpath.toml`, signoff
 
 | corner | systematic | sigma | mean - 3 sigma | mean + 3 sigma | sigma, lp_sa_conv |
 |---|---|---|---|---|---|
-| tt | 0.36 | 6.51 | -17.8 | 21.2 | 10.79 |
-| ff_1v32_m55 | 0.48 | 6.64 | -18.2 | 21.6 | 10.29 |
-| fs_1v32_m55 | 0.42 | 6.68 | -18.3 | 21.7 | 10.49 |
-| sf_1v32_m55 | 0.41 | 6.66 | -18.3 | 21.6 | 10.25 |
-| ss_1v32_m55 | 0.40 | 6.87 | -18.8 | 22.4 | 10.37 |
-| ff_1v32_125 | 0.43 | 6.87 | -18.8 | 22.5 | 10.14 |
-| fs_1v32_125 | 0.40 | 6.64 | -18.0 | 21.8 | 10.21 |
-| sf_1v32_125 | 0.39 | 6.72 | -18.4 | 21.9 | 10.35 |
-| ss_1v32_125 | 0.40 | 6.52 | -17.8 | 21.4 | 10.41 |
-| ff_1v08_m55 | 0.32 | 6.64 | -18.4 | 21.5 | 10.87 |
-| fs_1v08_m55 | 0.32 | 6.81 | -18.8 | 22.0 | 11.00 |
-| sf_1v08_m55 | 0.32 | 6.87 | -19.2 | 22.1 | 10.37 |
-| ss_1v08_m55 | 0.33 | 7.33 | -20.4 | 23.6 | 10.77 |
-| ff_1v08_125 | 0.31 | 6.43 | -17.7 | 20.9 | 9.88 |
-| fs_1v08_125 | 0.32 | 6.43 | -17.6 | 21.0 | 10.18 |
-| sf_1v08_125 | 0.32 | 6.37 | -17.6 | 20.7 | 10.06 |
-| ss_1v08_125 | 0.33 | 6.55 | -18.0 | 21.3 | 10.33 |
+| tt | 0.68 | 6.54 | -17.6 | 21.7 | 10.81 |
+| ff_1v32_m55 | 0.75 | 6.59 | -17.8 | 21.8 | 10.34 |
+| fs_1v32_m55 | 0.75 | 6.65 | -17.9 | 22.0 | 10.50 |
+| sf_1v32_m55 | 0.74 | 6.66 | -18.0 | 22.0 | 10.26 |
+| ss_1v32_m55 | 0.74 | 6.80 | -18.3 | 22.5 | 10.35 |
+| ff_1v32_125 | 0.74 | 6.84 | -18.3 | 22.7 | 10.13 |
+| fs_1v32_125 | 0.75 | 6.64 | -17.7 | 22.2 | 10.24 |
+| sf_1v32_125 | 0.74 | 6.68 | -17.9 | 22.1 | 10.36 |
+| ss_1v32_125 | 0.75 | 6.54 | -17.4 | 21.8 | 10.46 |
+| ff_1v08_m55 | 0.61 | 6.58 | -17.9 | 21.5 | 10.94 |
+| fs_1v08_m55 | 0.61 | 6.82 | -18.5 | 22.4 | 10.93 |
+| sf_1v08_m55 | 0.60 | 6.91 | -18.9 | 22.5 | 10.44 |
+| ss_1v08_m55 | 0.60 | 7.32 | -20.1 | 23.8 | 10.65 |
+| ff_1v08_125 | 0.62 | 6.40 | -17.3 | 21.1 | 10.10 |
+| fs_1v08_125 | 0.61 | 6.38 | -17.2 | 21.1 | 10.03 |
+| sf_1v08_125 | 0.60 | 6.38 | -17.3 | 21.0 | 10.03 |
+| ss_1v08_125 | 0.62 | 6.53 | -17.7 | 21.5 | 10.32 |
 
 | row | limit | worst | state |
 |---|---|---|---|
-| offset_sigma | at most 15 mV | 7.33 mV at ss_1v08_m55 | met |
-| offset_sigma_floor (own) | at most 12 mV | 7.33 mV at ss_1v08_m55 | met |
-| offset_total | -45 to 45 mV | 23.6 mV at ss_1v08_m55 | met |
-| offset_systematic | -5 to 5 mV | 0.48 mV at ff_1v32_m55, 0.36 mV at tt | met |
-| conv_offset_sigma (stretch) | none | 10.79 mV at tt, 11.00 mV at most | measured |
-| goal offset_gain | none | 1.47 (as signoff takes the two rows) | computed |
+| offset_sigma | at most 15 mV | 7.32 mV at ss_1v08_m55 | met |
+| offset_sigma_floor (own) | at most 12 mV | 7.32 mV at ss_1v08_m55 | met |
+| offset_total | -45 to 45 mV | 23.8 mV at ss_1v08_m55 | met |
+| offset_systematic | -5 to 5 mV | 0.75 mV at fs_1v32_125, 0.68 mV at tt | met |
+| conv_offset_sigma (stretch) | none | 10.81 mV at tt, 10.94 mV at most | measured |
+| goal offset_gain | none | 1.48 (as signoff takes the two rows) | computed |
 
-The mismatch sigma of 6.4 to 7.3 mV is close to the 6.4 to 7.2 mV of the starting sizes. The sizing module shortened the latch PMOS from 0.26 to 0.13 um, which raises their term, and the footers from 0.20 to 0.13 um. A first record with 0.20 um footers gave 7.9 to 8.5 mV in a sign-off run during this issue (commit 150f5e3), so the shorter footers lower the sigma on the extracted netlist. The module predicts 9.3 mV at tt and 10.06 mV at ss, 1.08 V, -55 C, 26 to 46% above the bench (Sizing of lp_sa_deq, section Second simulations). The DEQ gains 40% over the conventional latch in sigma. The skewed-latch check (tests/test_skewed_latch.py) gives lp_sa_deq 0.86 of the threshold step of lp_sa_conv on the schematic, where the first hand estimate took 9/16, and the module uses 0.86.
+The mismatch sigma of 6.4 to 7.3 mV is close to the 6.4 to 7.2 mV of the starting sizes. The sizing module shortened the latch PMOS from 0.26 to 0.13 um, which raises their term, and the footers from 0.20 to 0.13 um. A first record with 0.20 um footers gave 7.9 to 8.5 mV in a sign-off run during this issue (commit 150f5e3), so the shorter footers lower the sigma on the extracted netlist. The module predicts 9.3 mV at tt and 10.06 mV at ss, 1.08 V, -55 C, 43% and 37% above the bench (Sizing of lp_sa_deq, section Second simulations). The DEQ gains 40% over the conventional latch in sigma. The skewed-latch check (tests/test_skewed_latch.py) gives lp_sa_deq 0.86 of the threshold step of lp_sa_conv on the schematic, where the first hand estimate took 9/16, and the module uses 0.86.
 
-The systematic offset is the layout's. Both schematics give under 0.001 mV. On the extracted netlist lp_sa_deq sits 0.31 to 0.48 mV positive (0.58 to 0.82 mV with the starting sizes), within our target of 1 mV at tt. On the first floorplan it was 4.9 to 7.5 mV. There SO coupled 7.2 fF to VDD and its mirror SOB only 2.3 fF. The symmetry test now holds every coupling of each pair against its mirror within 1% or 0.02 fF (doc/lp_sa_deq.md), and what is left comes from the two crossings at the axis. The sizing module predicts 1.49 mV from the wiring difference that it reads on the floorplan, as the sum of both pairs' worst cases.
+The systematic offset is the layout's. Both schematics give under 0.001 mV. On the extracted netlist lp_sa_deq sits 0.60 to 0.75 mV positive (0.58 to 0.82 mV with the starting sizes), within our target of 1 mV at tt (0.68 mV). The same record gave 0.31 to 0.48 mV (0.36 mV at tt) in the sign-off run of commit f2bc47a, and the edge pins (the lp_sa_deq document, section Pins at the edges) are the only change to the amplifiers between that run and this one of commit 2a18935, so the pins halved the margin to that target. On the first floorplan it was 4.9 to 7.5 mV. There SO coupled 7.2 fF to VDD and its mirror SOB only 2.3 fF. The symmetry test now holds every coupling of each pair against its mirror within 1% or 0.02 fF (doc/lp_sa_deq.md), and what is left comes from the two crossings at the axis. The sizing module predicts 1.49 mV from the wiring difference that it reads on the floorplan, as the sum of both pairs' worst cases.
 
 ## The latch_nmos_longer fault
 
@@ -88,15 +88,15 @@ The fault draws mn1 of lp_sa_deq 20% longer than its record, 0.31 um instead of 
 
 | corner | extracted | extracted, patched |
 |---|---|---|
-| tt | 0.36 | -9.56 |
-| ss_1v08_m55 | 0.33 | 3.43 |
-| ff_1v32_125 | 0.43 | -29.5 |
+| tt | 0.68 | -9.30 |
+| ss_1v08_m55 | 0.60 | 3.83 |
+| ff_1v32_125 | 0.74 | -29.2 |
 
-The patched layout fails the row at 12 of 17 corners and meets it only at ss_1v32_m55 and at the four corners at 1.08 V and -55 C, where the offset stays within -4.5 to 3.4 mV. The sign-off run counts the catch. With the starting sizes the schematic moved by -19.9, -5.2 and -44.3 mV at these three corners under the patch. The schematic was not run on the present record.
+The patched layout fails the row at 12 of 17 corners and meets it only at ss_1v32_m55 and at the four corners at 1.08 V and -55 C, where the offset stays within -4.1 to 3.8 mV. The sign-off run counts the catch. With the starting sizes the schematic moved by -19.9, -5.2 and -44.3 mV at these three corners under the patch. The schematic was not run on the present record.
 
 ## Single-device errors that no row catches
 
-The review draw of issue 13 (section "Review draw") made single devices of lp_sa_deq 20% longer, one at a time, in the extracted netlist of commit 363ec8e, with seed 20261222, no mismatch and at tt. Four left the systematic offset inside the 5 mV of offset_systematic, and the other eight moved it by 5.3 to 16.4 mV. That draw was made on commit 363ec8e and its figures are reported in the issue. It is not in this repository. Our figures come from `make -C doc/runs/single_device`, which repeats the four on the extracted netlist of this tree, whose layout is that of commit 363ec8e. It draws every finger of the device 20% longer in a copy of the netlist and runs this bench on the copy with no mismatch. The unchanged netlist gives 0.70 mV there (run reference.tt), the figure of the sign-off run. The figures of the other corners come from `make -C doc/runs/single_device -j2 every_corner`. Figures in mV, each with the name of its run.
+The review draw of issue 13 (section "Review draw") made single devices of lp_sa_deq 20% longer, one at a time, in the extracted netlist of commit 363ec8e, with seed 20261222, no mismatch and at tt. Four left the systematic offset inside the 5 mV of offset_systematic, and the other eight moved it by 5.3 to 16.4 mV. That draw was made on commit 363ec8e and its figures are reported in the issue. It is not in this repository. Our figures come from `make -C doc/runs/single_device`, which repeats the four on the extracted netlist of the starting sizes, whose layout is that of commit 363ec8e. It draws every finger of the device 20% longer in a copy of the netlist and runs this bench on the copy with no mismatch. The unchanged netlist gives 0.70 mV there (run reference.tt), the figure of the sign-off run of commit 2aea215. The figures of the other corners come from `make -C doc/runs/single_device -j2 every_corner`. Figures in mV, each with the name of its run.
 
 | device | role | 20% longer at tt, the issue's draw on 363ec8e | 20% longer at tt, our run | worst of the 17 corners, our run | should a row catch it |
 |---|---|---|---|---|---|
@@ -109,6 +109,6 @@ At tt all four stay inside the row, as the draw found, and our figures agree wit
 
 Over the 17 corners the shift grows from about 2.6 mV at ss_1v08_m55 to about 4.5 mV at ff_1v32_125, and the layout's own positive offset adds to mp4b and mnq. So offset_systematic, which is judged at every corner, fails mp4b at two corners and mnq at three, all at 1.32 V, by 0.11 to 0.38 mV. That margin is about the accuracy of the bench's straight-line figure. A single transient at vin = +5 mV on each of the five, in a scratch deck that is not kept, read zero at 2.5 ns and at 9.9 ns, so their trip points do lie above the limit. The catch still depends on the sign of an offset that the layout gives by chance. mp4a and mnqb stay at least 1.26 mV inside the row at every corner. The title of this section thus holds at tt, and at every corner for mp4a and mnqb.
 
-A 20% error like these cannot reach the extracted netlist of a layout that passes LVS. The layout generator draws the pass and DEQ chain and the output inverter at each row end with a fixed 0.13 um gate, not from the device list as it draws the strips. A gate drawn longer in the layout alone differs from the schematic, and LVS compares the W and L of every device within 1%. This was checked in a scratch copy of this tree with the gate of mnq drawn 0.155 um long over its N diffusion only (0.156 um is off the 5 nm grid). There `signoff run signoff/readpath.toml --only lvs` failed lp_sa_deq with "Xmnq is sg13_lv_nmos W=0.5 L=0.13 in the schematic and W=0.5 L=0.155 in the layout" and passed lp_sa_conv. DRC failed as well, with two Cnt.f errors, because the end gates are drawn at the minimum space to their contacts. The sizing record cannot make one of these devices longer alone, because mp4a and mp4b share the entry deq, and mnq and mnqb share inv_n. Such a change reaches the schematic only. In a second scratch copy with both entries at 0.156 um, LVS failed all four devices in lp_sa_deq and mnq and mnqb in lp_sa_conv. One device longer in both views would need matching edits to the device list and to the layout generator. The symmetry test does not see these errors, because it compares wiring, couplings and junctions and not the size of a gate. On the four copies it prints the same figures as on the unchanged netlist (`make -C doc/runs/single_device symmetry`).
+A 20% error like these cannot reach the extracted netlist of a layout that passes LVS. The layout generator draws the pass and DEQ chain and the output inverter at each row end with a fixed 0.13 um gate, not from the device list as it draws the strips. A gate drawn longer in the layout alone differs from the schematic, and LVS compares the W and L of every device within 1%. This was checked in a scratch copy of the tree with the starting sizes, with the gate of mnq drawn 0.155 um long over its N diffusion only (0.156 um is off the 5 nm grid). There `signoff run signoff/readpath.toml --only lvs` failed lp_sa_deq with "Xmnq is sg13_lv_nmos W=0.5 L=0.13 in the schematic and W=0.5 L=0.155 in the layout" and passed lp_sa_conv. DRC failed as well, with two Cnt.f errors, because the end gates are drawn at the minimum space to their contacts. The sizing record cannot make one of these devices longer alone, because mp4a and mp4b share the entry deq, and mnq and mnqb share inv_n. Such a change reaches the schematic only. In a second scratch copy with both entries at 0.156 um, LVS failed all four devices in lp_sa_deq and mnq and mnqb in lp_sa_conv. One device longer in both views would need matching edits to the device list and to the layout generator. The symmetry test does not see these errors, because it compares wiring, couplings and junctions and not the size of a gate. On the four copies it prints the same figures as on the unchanged netlist (`make -C doc/runs/single_device symmetry`).
 
-We want each of the four caught, and LVS catches each, so none of them needs an offset row. A 20% longer device is a drawing error, which is the business of LVS, while the 5 mV of offset_systematic is the layout's budget for the asymmetry that LVS cannot see, such as wiring and the crossings. The read can also carry the effect. At most 4.6 mV added to the worst mean plus three sigma of 22.5 mV stays well inside the -45 to 45 mV of offset_total. To catch all four at every corner, offset_systematic would need a limit of about 2 mV (mp4a gives -2.03 mV in run mp4a.ss_1v08_m55). That would leave the layout only about 1 mV of room above its present 0.82 mV, less than the crossing drafts of the strip floorplan moved it (-4.4 and +3.6 mV, the lp_sa_deq document, section The crossing of each pair). We keep the row as it is. A longer mnq or mnqb also pulls Q or QB down more slowly, which this bench does not read.
+We want each of the four caught, and LVS catches each, so none of them needs an offset row. A 20% longer device is a drawing error, which is the business of LVS, while the 5 mV of offset_systematic is the layout's budget for the asymmetry that LVS cannot see, such as wiring and the crossings. The read can also carry the effect. At most 4.6 mV added to the worst mean plus three sigma of 23.8 mV in the sign-off run of this tree (22.5 mV with the starting sizes) stays well inside the -45 to 45 mV of offset_total. To catch all four at every corner, offset_systematic would need a limit of about 2 mV (mp4a gives -2.03 mV in run mp4a.ss_1v08_m55). That would leave the layout only about 1 mV of room above the 0.75 mV of its worst corner in the sign-off run of this tree (0.82 mV with the starting sizes), less than the crossing drafts of the strip floorplan moved it (-4.4 and +3.6 mV, the lp_sa_deq document, section The crossing of each pair). We keep the row as it is. A longer mnq or mnqb also pulls Q or QB down more slowly, which this bench does not read.

@@ -33,7 +33,7 @@ The latch nodes follow the bitline through the pass PMOS for 400 ps before SAE, 
 
 A read resolves when the expected output crosses VDD/2 after SAE has, the other output stays below VDD/2 until then, and at the end of the SAE pulse the expected output stands above 90% of VDD with the other output below 10%. The four latch nodes must also end the second cycle within 1 mV of where they started it, so that the energy covers the whole restore. A variant with a read that does not resolve prints no figure, and for lp_sa_deq the run then ends in an error. A resolved read counts for the delay only if the other output is below 10% of VDD as the expected one crosses VDD/2 (design review, finding 8). A variant with a read that does not count prints every figure but its delay, so the delay row fails at that corner while the other figures still show why.
 
-The SAE source gives back over the falling edge what it gave over the rising edge, which is why its energy is taken over the rising edge and the high phase only. It is the SAE driver's cost and goes into the datasheet as input capacitance (12.6 fJ at 1.2 V is 8.7 fF with the sizing module's record, 16.8 fJ and 11.7 fF with the starting sizes).
+The SAE source gives back over the falling edge what it gave over the rising edge, which is why its energy is taken over the rising edge and the high phase only. It is the SAE driver's cost and goes into the datasheet as input capacitance (12.8 fJ at 1.2 V is 8.9 fF with the sizing module's record, 16.8 fJ and 11.7 fF with the starting sizes).
 
 ### Results
 
@@ -41,55 +41,46 @@ From the sign-off run of this tree with the sizing module's record (`signoff run
 
 | corner | delay (ps) | lp_sa_conv delay (ps) | source at VDD/2 (ps) | losing node at VDD/2 (ps) | winning node low (V) | other output (V) | lp_sa_conv other output (V) |
 |---|---|---|---|---|---|---|---|
-| tt | 106.9 | 109.6 | 11.1 | 33.3 | 0.69 | 0.020 | 0.034 |
-| ff_1v32_m55 | 67.7 | 69.0 | 8.9 | 23.0 | 0.74 | 0.051 | 0.077 |
-| fs_1v32_m55 | 85.3 | 87.8 | 9.5 | 25.1 | 0.73 | 0.016 | 0.032 |
-| sf_1v32_m55 | 85.8 | 87.9 | 10.7 | 31.0 | 0.79 | 0.021 | 0.037 |
-| ss_1v32_m55 | 109.4 | 113.5 | 11.3 | 34.2 | 0.77 | -0.000 | 0.006 |
-| ff_1v32_125 | none | none | 9.1 | 27.0 | 0.73 | 0.149 | 0.192 |
-| fs_1v32_125 | 94.1 | none | 9.7 | 28.8 | 0.70 | 0.098 | 0.134 |
-| sf_1v32_125 | 91.2 | none | 11.0 | 35.2 | 0.77 | 0.104 | 0.140 |
-| ss_1v32_125 | 117.4 | 119.2 | 11.8 | 38.2 | 0.74 | 0.055 | 0.081 |
-| ff_1v08_m55 | 102.4 | 105.6 | 11.4 | 32.0 | 0.64 | 0.003 | 0.011 |
-| fs_1v08_m55 | 137.7 | 143.6 | 12.2 | 36.1 | 0.63 | -0.005 | -0.005 |
-| sf_1v08_m55 | 139.3 | 144.4 | 14.1 | 46.7 | 0.69 | -0.004 | -0.002 |
-| ss_1v08_m55 | 191.3 | 201.0 | 15.3 | 53.8 | 0.68 | -0.005 | -0.006 |
-| ff_1v08_125 | 100.8 | 102.0 | 11.1 | 34.3 | 0.62 | 0.070 | 0.097 |
-| fs_1v08_125 | 135.0 | 137.1 | 11.9 | 37.4 | 0.59 | 0.033 | 0.050 |
-| sf_1v08_125 | 130.5 | 132.6 | 13.7 | 47.3 | 0.66 | 0.038 | 0.056 |
-| ss_1v08_125 | 178.7 | 182.3 | 15.0 | 53.2 | 0.64 | 0.010 | 0.018 |
+| tt | 107.2 | 109.9 | 11.1 | 33.4 | 0.69 | 0.020 | 0.034 |
+| ff_1v32_m55 | 67.9 | 69.2 | 8.9 | 23.1 | 0.74 | 0.051 | 0.077 |
+| fs_1v32_m55 | 85.5 | 88.1 | 9.5 | 25.2 | 0.73 | 0.016 | 0.033 |
+| sf_1v32_m55 | 86.0 | 88.1 | 10.7 | 31.1 | 0.79 | 0.021 | 0.037 |
+| ss_1v32_m55 | 109.6 | 113.8 | 11.3 | 34.3 | 0.77 | -0.000 | 0.006 |
+| ff_1v32_125 | none | none | 9.1 | 27.1 | 0.73 | 0.149 | 0.193 |
+| fs_1v32_125 | 94.4 | none | 9.7 | 28.9 | 0.70 | 0.098 | 0.134 |
+| sf_1v32_125 | 91.5 | none | 11.0 | 35.4 | 0.77 | 0.104 | 0.140 |
+| ss_1v32_125 | 117.7 | 119.6 | 11.8 | 38.4 | 0.74 | 0.055 | 0.081 |
+| ff_1v08_m55 | 102.6 | 105.9 | 11.4 | 32.1 | 0.65 | 0.003 | 0.011 |
+| fs_1v08_m55 | 138.0 | 144.0 | 12.2 | 36.2 | 0.63 | -0.005 | -0.005 |
+| sf_1v08_m55 | 139.6 | 144.8 | 14.1 | 46.9 | 0.69 | -0.004 | -0.002 |
+| ss_1v08_m55 | 191.7 | 201.6 | 15.3 | 54.0 | 0.68 | -0.005 | -0.006 |
+| ff_1v08_125 | 101.0 | 102.3 | 11.2 | 34.4 | 0.62 | 0.070 | 0.097 |
+| fs_1v08_125 | 135.4 | 137.5 | 11.9 | 37.6 | 0.59 | 0.033 | 0.050 |
+| sf_1v08_125 | 130.8 | 133.0 | 13.8 | 47.5 | 0.66 | 0.039 | 0.056 |
+| ss_1v08_125 | 179.2 | 182.8 | 15.0 | 53.4 | 0.64 | 0.010 | 0.018 |
 
-The delay meets the row at the 16 corners that give a figure, 191.3 ps at ss, 1.08 V, -55 C being the slowest. With the starting sizes it missed at both ss, 1.08 V corners (218.7 and 224.3 ps). At ff, 1.32 V, 125 C the read resolves in about 75 ps, but the other output has risen to 0.149 V (11% of VDD) when the expected one crosses VDD/2, so no delay is counted there. lp_sa_conv also loses its figure at fs and sf, 1.32 V, 125 C (0.134 and 0.140 V against 0.132 V).
+The delay meets the row at the 16 corners that give a figure, 191.7 ps at ss, 1.08 V, -55 C being the slowest. With the starting sizes it missed at both ss, 1.08 V corners (218.7 and 224.3 ps). At ff, 1.32 V, 125 C the read resolves in about 75 ps, but the other output has risen to 0.149 V (11% of VDD) when the expected one crosses VDD/2, so no delay is counted there. lp_sa_conv also loses its figure at fs and sf, 1.32 V, 125 C (0.134 and 0.140 V against 0.132 V).
 
-The figures show where the time goes. The losing latch source crosses VDD/2 9 to 16 ps after SAE and the losing latch node 23 to 54 ps after it, so the latch has decided well within the first third of the delay. The rest is the output inverter waiting for the losing node to fall far enough, while the winning node sags to 0.59 to 0.79 V before the latch PMOS pull it back. That sag is also what lifts the other output. The winning node drives the other inverter, whose PMOS turns on as its gate falls more than a threshold below VDD, and at ff and 125 C the PMOS is strong enough to lift the other output past 10% of VDD before the expected output reaches VDD/2. The sizing module's record shortened the latch PMOS and the footers and raised the inverter threshold, the levers of the section "Where the delay and the energy go" of the read-path plan, which won the ss corners. A shorter latch NMOS also keeps the winning node higher (Sizing of lp_sa_deq, section Probes), but the module does not see that effect.
+The figures show where the time goes. The losing latch source crosses VDD/2 9 to 15 ps after SAE and the losing latch node 23 to 54 ps after it, so the latch has decided well within the first third of the delay. The rest is the output inverter waiting for the losing node to fall far enough, while the winning node sags to 0.59 to 0.79 V before the latch PMOS pull it back. That sag is also what lifts the other output. The winning node drives the other inverter, whose PMOS turns on as its gate falls more than a threshold below VDD, and at ff and 125 C the PMOS is strong enough to lift the other output past 10% of VDD before the expected output reaches VDD/2. The sizing module's record shortened the latch PMOS and the footers and raised the inverter threshold, the levers of the section "Where the delay and the energy go" of the read-path plan, which won the ss corners. A shorter latch NMOS also keeps the winning node higher (Sizing of lp_sa_deq, section Probes), but the module does not see that effect.
 
 ### Energy and the cost of the DEQ
 
-The energy row is at most 50 fJ at tt. The sense bench gives 55.5 fJ for lp_sa_deq and 51.1 fJ for lp_sa_conv, so the row is missed by 11% (58.9 fJ with the starting sizes). The sizing module predicts 56.5 fJ from the node capacitance and the predicted wiring (Sizing of lp_sa_deq, section Energy). Each fF on SO costs 1.44 fJ a sense and each fF on SM and SMB twice that share between them, so the extracted wiring of 6.09 fF on SO and 3.04 and 3.06 fF on SM and SMB alone costs 1.44 x (6.09 + 3.04 + 3.06) = 17.6 fJ.
+The energy row is at most 50 fJ at tt. The sense bench gives 55.6 fJ for lp_sa_deq and 51.2 fJ for lp_sa_conv, so the row is missed by 11% (58.9 fJ with the starting sizes). The sizing module predicts 56.5 fJ from the node capacitance and the predicted wiring (Sizing of lp_sa_deq, section Energy). Each fF on SO costs 1.44 fJ a sense and each fF on SM and SMB twice that share between them, so the extracted wiring of 6.14 fF on SO and 3.05 and 3.06 fF on SM and SMB alone costs 1.44 x (6.14 + 3.05 + 3.06) = 17.6 fJ.
 
 Offset, delay and energy of the two variants side by side, from the same sign-off run (offset sigma of 40 seeds, systematic offset with no mismatch, delay and energy of the sense bench; the energy row itself is set at tt only):
 
-| corner | wake (ns) | first SAE (ns) | VV at 90% (ps) | lp_sa_conv wake (ns) | lp_sa_conv first SAE (ns) |
-|---|---|---|---|---|---|
-| tt | 0.347 | 0.25 | 28.2 | 0.286 | 0.20 |
-| ff_1v32_m55 | 0.212 | 0.15 | 18.7 | 0.215 | 0.15 |
-| fs_1v32_m55 | 0.281 | 0.20 | 24.0 | 0.220 | 0.15 |
-| sf_1v32_m55 | 0.280 | 0.20 | 21.0 | 0.284 | 0.20 |
-| ss_1v32_m55 | 0.287 | 0.20 | 25.9 | 0.296 | 0.20 |
-| ff_1v32_125 | none | none | none | none | none |
-| fs_1v32_125 | 0.342 | 0.25 | 27.8 | none | none |
-| sf_1v32_125 | 0.338 | 0.25 | 23.0 | none | none |
-| ss_1v32_125 | 0.351 | 0.25 | 30.7 | 0.356 | 0.25 |
-| ff_1v08_m55 | 0.276 | 0.20 | 24.7 | 0.284 | 0.20 |
-| fs_1v08_m55 | 0.413 | 0.30 | 34.9 | 0.352 | 0.25 |
-| sf_1v08_m55 | 0.409 | 0.30 | 29.2 | 0.349 | 0.25 |
-| ss_1v08_m55 | 0.470 | 0.35 | 40.4 | 0.501 | 0.35 |
-| ff_1v08_125 | 0.341 | 0.25 | 25.9 | none | none |
-| fs_1v08_125 | 0.414 | 0.30 | 37.3 | 0.421 | 0.30 |
-| sf_1v08_125 | 0.405 | 0.30 | 30.5 | 0.412 | 0.30 |
-| ss_1v08_125 | 0.546 | 0.40 | 42.0 | 0.488 | 0.35 |
+| corner | variant | offset sigma (mV) | systematic offset (mV) | delay (ps) | energy (fJ) | SAE energy (fJ) |
+|---|---|---|---|---|---|---|
+| tt | lp_sa_deq | 6.54 | 0.68 | 107.2 | 55.6 | 12.8 |
+| tt | lp_sa_conv | 10.81 | 1.61 | 109.9 | 51.2 | 10.6 |
+| ss_1v08_m55 | lp_sa_deq | 7.32 | 0.60 | 191.7 | 43.2 | 10.3 |
+| ss_1v08_m55 | lp_sa_conv | 10.65 | 1.39 | 201.6 | 38.4 | 8.1 |
+| ss_1v08_125 | lp_sa_deq | 6.53 | 0.62 | 179.2 | 45.0 | 10.2 |
+| ss_1v08_125 | lp_sa_conv | 10.32 | 1.42 | 182.8 | 41.1 | 8.3 |
+| ff_1v32_m55 | lp_sa_deq | 6.59 | 0.75 | 67.9 | 69.0 | 15.9 |
+| ff_1v32_m55 | lp_sa_conv | 10.34 | 1.84 | 69.2 | 64.2 | 13.2 |
 
-The DEQ costs 4.4 fJ a sense at tt (9%) and 2.2 fJ (22%) more on SAE, and it buys 30 to 40% less offset sigma, a third of the systematic offset and a read that is 1 to 5% faster. The extra energy is the swing of SM and SMB. The DEQ PMOS pull them back up to SO and SOB after every sense, while in lp_sa_conv they recover only to about 0.85 V at tt before the next sense (the start of the measured cycle in the bench's log). Two nodes of about 6 fF each that swing 0.35 V further at 1.2 V make about 5 fJ.
+The DEQ costs 4.4 fJ a sense at tt (9%) and 2.2 fJ (21%) more on SAE, and it buys 30 to 40% less offset sigma, under half the systematic offset and a read that is 1 to 5% faster. The extra energy is the swing of SM and SMB. The DEQ PMOS pull them back up to SO and SOB after every sense, while in lp_sa_conv they recover only to about 0.85 V at tt before the next sense (the start of the measured cycle in the bench's log). Two nodes of about 6 fF each that swing 0.35 V further at 1.2 V make about 5 fJ.
 
 ### Checks of the bench
 
@@ -116,16 +107,25 @@ That is 20 transients a run. At release both latch nodes are at 0 V, so both out
 
 From the same sign-off run, read by the same script from build/signoff/readpath/spec/wake/:
 
-| corner | variant | offset sigma (mV) | systematic offset (mV) | delay (ps) | energy (fJ) | SAE energy (fJ) |
-|---|---|---|---|---|---|---|
-| tt | lp_sa_deq | 6.51 | 0.36 | 106.9 | 55.5 | 12.6 |
-| tt | lp_sa_conv | 10.79 | 1.12 | 109.6 | 51.1 | 10.4 |
-| ss_1v08_m55 | lp_sa_deq | 7.33 | 0.33 | 191.3 | 43.1 | 10.1 |
-| ss_1v08_m55 | lp_sa_conv | 10.77 | 0.95 | 201.0 | 38.4 | 7.9 |
-| ss_1v08_125 | lp_sa_deq | 6.55 | 0.33 | 178.7 | 44.9 | 10.0 |
-| ss_1v08_125 | lp_sa_conv | 10.33 | 0.98 | 182.3 | 41.0 | 8.1 |
-| ff_1v32_m55 | lp_sa_deq | 6.64 | 0.48 | 67.7 | 68.8 | 15.6 |
-| ff_1v32_m55 | lp_sa_conv | 10.29 | 1.12 | 69.0 | 64.0 | 12.9 |
+| corner | wake (ns) | first SAE (ns) | VV at 90% (ps) | lp_sa_conv wake (ns) | lp_sa_conv first SAE (ns) |
+|---|---|---|---|---|---|
+| tt | 0.348 | 0.25 | 28.2 | 0.286 | 0.20 |
+| ff_1v32_m55 | 0.212 | 0.15 | 18.7 | 0.215 | 0.15 |
+| fs_1v32_m55 | 0.281 | 0.20 | 24.0 | 0.220 | 0.15 |
+| sf_1v32_m55 | 0.280 | 0.20 | 21.1 | 0.285 | 0.20 |
+| ss_1v32_m55 | 0.287 | 0.20 | 25.9 | 0.296 | 0.20 |
+| ff_1v32_125 | none | none | none | none | none |
+| fs_1v32_125 | 0.342 | 0.25 | 27.8 | none | none |
+| sf_1v32_125 | 0.338 | 0.25 | 23.0 | none | none |
+| ss_1v32_125 | 0.351 | 0.25 | 30.7 | 0.357 | 0.25 |
+| ff_1v08_m55 | 0.275 | 0.20 | 24.7 | 0.284 | 0.20 |
+| fs_1v08_m55 | 0.413 | 0.30 | 34.9 | 0.352 | 0.25 |
+| sf_1v08_m55 | 0.409 | 0.30 | 29.2 | 0.349 | 0.25 |
+| ss_1v08_m55 | 0.470 | 0.35 | 40.4 | 0.501 | 0.35 |
+| ff_1v08_125 | 0.341 | 0.25 | 25.9 | none | none |
+| fs_1v08_125 | 0.414 | 0.30 | 37.3 | 0.421 | 0.30 |
+| sf_1v08_125 | 0.405 | 0.30 | 30.5 | 0.412 | 0.30 |
+| ss_1v08_125 | 0.546 | 0.40 | 42.0 | 0.488 | 0.35 |
 
 lp_sa_deq reads right from 0.15 to 0.40 ns after the release and gives its first correct output 0.21 to 0.55 ns after it, well inside 2 ns, at 16 corners. VV reaches 90% of VDD within 19 to 42 ps, so the wake time is the first grid time that reads right plus one sense delay. At ff, 1.32 V, 125 C no grid time reads right, for the reason that removes the delay there: the other output stands above 10% of VDD as the expected one crosses VDD/2. lp_sa_conv gives no figure at four corners at 125 C (ff, fs and sf at 1.32 V, ff at 1.08 V). With the starting sizes some of its early grid times read right there but no later one, because at the later times its other output stands above 10% of VDD as the expected one crosses VDD/2. Its SM and SMB float up behind the latch NMOS after the release, and we take that to be why the later reads lift the other output more. No run has separated that cause.
 

@@ -157,9 +157,9 @@ ledger_pair/wiring.py follows each labelled net through the painted Metal1 to Me
 
 | net | predicted | extracted (sign-off run of this tree) | ratio |
 |---|---|---|---|
-| SO | 6.54 fF | 6.09 fF | 0.93 |
-| SOB | 6.51 fF | 6.10 fF | 0.94 |
-| SM | 3.39 fF | 3.04 fF | 0.90 |
+| SO | 6.54 fF | 6.14 fF | 0.94 |
+| SOB | 6.51 fF | 6.15 fF | 0.94 |
+| SM | 3.39 fF | 3.05 fF | 0.90 |
 | SMB | 3.41 fF | 3.06 fF | 0.90 |
 
 With the starting sizes the same prediction gave 6.70 and 3.34 fF against 6.33 and 3.04 fF extracted. Both SO rows (3 fF) and both SM rows (1.5 fF) stay missed.
@@ -170,18 +170,18 @@ From the whole sign-off run of this tree (`signoff run signoff/readpath.toml`, s
 
 | row | starting sizes | chosen record |
 |---|---|---|
-| delay at ss_1v08_m55 / ss_1v08_125 | 218.7 / 224.3 ps | 191.3 / 178.7 ps |
+| delay at ss_1v08_m55 / ss_1v08_125 | 218.7 / 224.3 ps | 191.7 / 179.2 ps |
 | delay at ff_1v32_125 | none (other output 0.148 V) | none (other output 0.149 V) |
-| energy at tt | 58.9 fJ | 55.5 fJ |
-| SAE energy at tt | 16.8 fJ | 12.6 fJ |
-| offset sigma, 40 seeds | 6.4 to 7.2 mV | 6.37 to 7.33 mV |
-| systematic offset | 0.58 to 0.82 mV | 0.31 to 0.48 mV |
+| energy at tt | 58.9 fJ | 55.6 fJ |
+| SAE energy at tt | 16.8 fJ | 12.8 fJ |
+| offset sigma, 40 seeds | 6.4 to 7.2 mV | 6.38 to 7.32 mV |
+| systematic offset | 0.58 to 0.82 mV | 0.60 to 0.75 mV |
 | power-down leakage, ff 125 C (stretch) | 118.1 and 103.8 nA | 74.2 and 63.7 nA |
 | area | 116.48 um2 | 111.94 um2 |
 
 The delay row now holds at both ss, 1.08 V corners and fails only for want of a figure at ff_1v32_125. Energy stays 11% over its row. The 0.13 um footers leak a third as much as the 0.20 um ones (the leakage document, section What each cut costs), which takes the stretch leakage row from 118 to 74 nA.
 
-A first record, chosen with the Table 1 referrals, had 0.20 um footers and was signed off once during this issue (commit 150f5e3): delay 190.5 and 185.0 ps at ss, 1.08 V, none at ff_1v32_125, 56.3 fJ, offset sigma 7.9 to 8.5 mV, leakage 131.5 nA. The measured referrals moved the module to the present record, which is better on every row.
+A first record, chosen with the Table 1 referrals, had 0.20 um footers and was signed off once during this issue (commit 150f5e3): delay 190.5 and 185.0 ps at ss, 1.08 V, none at ff_1v32_125, 56.3 fJ, offset sigma 7.9 to 8.5 mV, leakage 131.5 nA. The measured referrals moved the module to the present record, which is better on each of these figures but the delay at ss_1v08_m55 (191.7 against 190.5 ps).
 
 ## Probes
 
@@ -189,7 +189,7 @@ Three records outside the module's choice were drawn, extracted and signed off i
 
 | record | delay ss_1v08_m55 / ss_1v08_125 | other output at ff_1v32_125 | energy at tt | run |
 |---|---|---|---|---|
-| chosen | 191.3 / 178.7 ps | 0.149 V, no delay | 55.5 fJ | whole sign-off |
+| chosen | 191.7 / 179.2 ps | 0.149 V, no delay | 55.6 fJ | whole sign-off |
 | first record, latch NMOS 0.16 um, pass 2.0 um in 2 fingers | 188.6 / 177.5 ps | 0.082 V, 75.9 ps | 54.7 fJ | whole sign-off |
 | first record, latch NMOS 0.16 um | 197.5 / 174.7 ps | 0.090 V, 71.5 ps | 52.1 fJ | sense bench at 4 corners |
 | chosen record, latch NMOS 0.16 um | 198.2 / 167.8 ps | 0.094 V, 67.2 ps | 51.2 fJ | whole sign-off |
