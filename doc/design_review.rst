@@ -26,7 +26,7 @@ Plan review
      - failing
    * - 3
      - The energy row had no budget.
-     - The sense bench (benches/sense.sp) drew 58.9 fJ a sense at tt on the extracted netlist of the starting sizes against 50 fJ (sign-off run of commit 2aea215), and 55.9 fJ by hand from the node capacitance and that run's extracted wiring. Pending row readpath:spec:energy. With the sizing module's record the bench draws 55.6 fJ (doc/sense.md, sign-off run of this tree). The module predicts 56.5 fJ and finds no record of its grid under its 45 fJ budget that meets delay and offset (Sizing of lp_sa_deq, section Energy).
+     - The sense bench (benches/sense.sp) drew 58.9 fJ a sense at tt on the extracted netlist of the starting sizes against 50 fJ (sign-off run of commit 2aea215), and 55.9 fJ by hand from the node capacitance and that run's extracted wiring. Pending row readpath:spec:energy. With the sizing module's record the bench draws 55.6 fJ (doc/sense.md, sign-off run of this tree). The module predicts 56.6 fJ and finds no record of its grid under its 45 fJ budget that meets delay and offset (Sizing of lp_sa_deq, section Energy).
      - failing
    * - 4
      - PD gating sat in the delay path.
@@ -118,7 +118,7 @@ Third review: the strip floorplan, the timer's word load and the floors
      - failing
    * - 20
      - The latch split lags more because mp4a hangs SM on SO.
-     - The sizing module predicts R(mp1)(C(SO) + C(SM)) for every record, and a transient of mp1 charging SO and SM agrees within 1% at tt (doc/sizing.md, section Second simulations). The chosen record misses the 25 ps budget at ss, 1.08 V, 125 C with 96.5 ps, and its latch holds a quarter of a ramped 90 mV split there on the extracted netlist (section Latch-split lag). The comparison with the split bench comes in step 6. Pending row review:latch_split.
+     - The sizing module predicts R(mp1)(C(SO) + C(SM)) for every record, and a transient of mp1 charging SO and SM agreed with it within 1% at tt for the record before the edge pins, commit f2bc47a (doc/sizing.md, section Second simulations). The chosen record misses the 25 ps budget at ss, 1.08 V, 125 C with 96.7 ps, and its latch holds a quarter of a ramped 90 mV split there on the extracted netlist (section Latch-split lag). The comparison with the split bench comes in step 6. Pending row review:latch_split.
      - failing
    * - 21
      - The replica fault would no longer fail the split row.

@@ -184,7 +184,7 @@ benches/restore.sp repeats the sizing case on the extracted lp_column64 in every
 
 At ss, 1.08 V, -55 C the extracted column takes 244.5 ps against 241.0 ps on the schematic with the lumped 36 fF, and the level target comes last at every corner. The two slow-PMOS corners at 1.08 V and 125 C miss 250 ps, as the schematic run at ss, 1.08 V, 125 C foretold, and stand as a pending row.
 
-With lp_sa_deq on the bitlines (amp.ss_1v08_m55) the picture changes. When SAE falls together with PCB, the pass PMOS hand the losing latch node, which the sense has taken to 0 V together with SM, back to its bitline. The pair then needs 823.2 ps to meet both targets and SO and SOB need 984.0 ps. That refill runs through the amplifier's 0.6 um pass PMOS. Its time constant R(mp1)(C(SO) + C(SM)) is 96.5 ps at ss, 1.08 V, 125 C in "Sizing of lp_sa_deq" (section "Latch-split lag"), and a full swing needs ln(1.08 V / 0.2 mV) = 8.6 time constants, about 830 ps, to come within 0.2 mV, whatever the precharge set does. The timer and the control must therefore either end the sense early enough in the cycle or give the amplifier's reset its own time.
+With lp_sa_deq on the bitlines (amp.ss_1v08_m55) the picture changes. When SAE falls together with PCB, the pass PMOS hand the losing latch node, which the sense has taken to 0 V together with SM, back to its bitline. The pair then needs 823.2 ps to meet both targets and SO and SOB need 984.0 ps. That refill runs through the amplifier's 0.6 um pass PMOS. Its time constant R(mp1)(C(SO) + C(SM)) is 96.7 ps at ss, 1.08 V, 125 C in "Sizing of lp_sa_deq" (section "Latch-split lag"), and a full swing needs ln(1.08 V / 0.2 mV) = 8.6 time constants, about 830 ps, to come within 0.2 mV, whatever the precharge set does. The timer and the control must therefore either end the sense early enough in the cycle or give the amplifier's reset its own time.
 
 ## Bitline capacitance
 

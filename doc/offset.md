@@ -80,7 +80,7 @@ From the sign-off run of this tree (`signoff run signoff/readpath.toml`, signoff
 
 The mismatch sigma of 6.4 to 7.3 mV is close to the 6.4 to 7.2 mV of the starting sizes. The sizing module shortened the latch PMOS from 0.26 to 0.13 um, which raises their term, and the footers from 0.20 to 0.13 um. A first record with 0.20 um footers gave 7.9 to 8.5 mV in a sign-off run during this issue (commit 150f5e3), so the shorter footers lower the sigma on the extracted netlist. The module predicts 9.3 mV at tt and 10.06 mV at ss, 1.08 V, -55 C, 43% and 37% above the bench (Sizing of lp_sa_deq, section Second simulations). The DEQ gains 40% over the conventional latch in sigma. The skewed-latch check (tests/test_skewed_latch.py) gives lp_sa_deq 0.86 of the threshold step of lp_sa_conv on the schematic, where the first hand estimate took 9/16, and the module uses 0.86.
 
-The systematic offset is the layout's. Both schematics give under 0.001 mV. On the extracted netlist lp_sa_deq sits 0.60 to 0.75 mV positive (0.58 to 0.82 mV with the starting sizes), within our target of 1 mV at tt (0.68 mV). The same record gave 0.31 to 0.48 mV (0.36 mV at tt) in the sign-off run of commit f2bc47a, and the edge pins (the lp_sa_deq document, section Pins at the edges) are the only change to the amplifiers between that run and this one of commit 2a18935, so the pins halved the margin to that target. On the first floorplan it was 4.9 to 7.5 mV. There SO coupled 7.2 fF to VDD and its mirror SOB only 2.3 fF. The symmetry test now holds every coupling of each pair against its mirror within 1% or 0.02 fF (doc/lp_sa_deq.md), and what is left comes from the two crossings at the axis. The sizing module predicts 1.49 mV from the wiring difference that it reads on the floorplan, as the sum of both pairs' worst cases.
+The systematic offset is the layout's. Both schematics give under 0.001 mV. On the extracted netlist lp_sa_deq sits 0.60 to 0.75 mV positive (0.58 to 0.82 mV with the starting sizes), within our target of 1 mV at tt (0.68 mV). The same record gave 0.31 to 0.48 mV (0.36 mV at tt) in the sign-off run of commit f2bc47a, and the edge pins (the lp_sa_deq document, section Pins at the edges) are the only change to the amplifiers between that run and this one of commit 2a18935, so the pins halved the margin to that target. On the first floorplan it was 4.9 to 7.5 mV. There SO coupled 7.2 fF to VDD and its mirror SOB only 2.3 fF. The symmetry test now holds every coupling of each pair against its mirror within 1% or 0.02 fF (doc/lp_sa_deq.md), and what is left comes from the two crossings at the axis. The sizing module predicts 1.60 mV from the wiring difference that it reads on the floorplan with the pins (1.49 mV before them), as the sum of both pairs' worst cases.
 
 ## The latch_nmos_longer fault
 

@@ -65,7 +65,7 @@ The figures show where the time goes. The losing latch source crosses VDD/2 9 to
 
 ### Energy and the cost of the DEQ
 
-The energy row is at most 50 fJ at tt. The sense bench gives 55.6 fJ for lp_sa_deq and 51.2 fJ for lp_sa_conv, so the row is missed by 11% (58.9 fJ with the starting sizes). The sizing module predicts 56.5 fJ from the node capacitance and the predicted wiring (Sizing of lp_sa_deq, section Energy). Each fF on SO costs 1.44 fJ a sense and each fF on SM and SMB twice that share between them, so the extracted wiring of 6.14 fF on SO and 3.05 and 3.06 fF on SM and SMB alone costs 1.44 x (6.14 + 3.05 + 3.06) = 17.6 fJ.
+The energy row is at most 50 fJ at tt. The sense bench gives 55.6 fJ for lp_sa_deq and 51.2 fJ for lp_sa_conv, so the row is missed by 11% (58.9 fJ with the starting sizes). The sizing module predicts 56.6 fJ from the node capacitance and the predicted wiring (Sizing of lp_sa_deq, section Energy). Each fF on SO costs 1.44 fJ a sense and each fF on SM and SMB twice that share between them, so the extracted wiring of 6.14 fF on SO and 3.05 and 3.06 fF on SM and SMB alone costs 1.44 x (6.14 + 3.05 + 3.06) = 17.6 fJ.
 
 Offset, delay and energy of the two variants side by side, from the same sign-off run (offset sigma of 40 seeds, systematic offset with no mismatch, delay and energy of the sense bench; the energy row itself is set at tt only):
 

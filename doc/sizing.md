@@ -20,10 +20,10 @@ No record of the grid meets every budget. The chosen one meets offset, systemati
 | budget | limit | predicted | corner | state |
 |---|---|---|---|---|
 | offset sigma | 10.5 mV | 10.06 mV | ss_1v08_m55 | met, 0.44 mV margin |
-| systematic offset | 2 mV | 1.49 mV | tt | met, 0.51 mV margin |
-| delay | 170 ps | 169.3 ps | ss_1v08_m55 | met, 0.67 ps margin |
-| energy | 45 fJ | 56.5 fJ | tt | missed by 11.5 fJ |
-| R(mp1)(C(SO) + C(SM)) | 25 ps | 96.5 ps | ss_1v08_125 | missed by 71.5 ps |
+| systematic offset | 2 mV | 1.60 mV | tt | met, 0.40 mV margin |
+| delay | 170 ps | 169.7 ps | ss_1v08_m55 | met, 0.26 ps margin |
+| energy | 45 fJ | 56.6 fJ | tt | missed by 11.6 fJ |
+| R(mp1)(C(SO) + C(SM)) | 25 ps | 96.7 ps | ss_1v08_125 | missed by 71.7 ps |
 | area | 30 um2 | 110.6 um2 | floorplan | missed, see the lp_sa_deq document, section Area attempts |
 
 The record holds these figures and every intermediate one (node capacitances, delay parts, offset terms, wiring) in its [figures] table.
@@ -81,9 +81,9 @@ The measured referrals take the DEQ and pass terms almost out of the sum, and th
 The systematic offset comes from the difference in capacitance between each node and its mirror. SO must fall by a PMOS threshold before the latch PMOS regenerate, and SM by an NMOS threshold before mn1 conducts, so a difference dC moves the trip point by about
 
     dV(SO) = Vth_p dC / C(SO)                       = 27.2 mV per fF at tt
-    dV(SM) = Vth_n dC / C(SM) gm_n / (gm_n + gm_p)  = 28.5 mV per fF at tt
+    dV(SM) = Vth_n dC / C(SM) gm_n / (gm_n + gm_p)  = 28.6 mV per fF at tt
 
-The floorplan predicts 6.541 against 6.514 fF on SO and SOB and 3.385 against 3.412 fF on SM and SMB, which gives 1.49 mV when both differences add.
+The floorplan predicts 6.594 against 6.564 fF on SO and SOB and 3.384 against 3.412 fF on SM and SMB, which gives 1.60 mV when both differences add.
 
 ## Delay
 
@@ -92,12 +92,12 @@ The delay at each corner is the sum of four parts:
 | part | equation | tt | ss_1v08_125 | ss_1v08_m55 |
 |---|---|---|---|---|
 | source | half the SAE edge plus C(SM) (VDD / 2) / Id_f(VDD) | 14.6 ps | 17.8 ps | 17.4 ps |
-| regeneration | tau ln((VDD / 2) / 100 mV), tau = C(SO) / (gm_n + gm_p) at the metastable point | 46.3 ps | 75.4 ps | 111.4 ps |
-| crossing | C(SO) (VDD / 2 - V_inv) / Id_n(VDD), with V_inv the inverter's threshold from equation (2) | -1.5 ps | -2.3 ps | -0.7 ps |
+| regeneration | tau ln((VDD / 2) / 100 mV), tau = C(SO) / (gm_n + gm_p) at the metastable point | 46.5 ps | 75.7 ps | 111.8 ps |
+| crossing | C(SO) (VDD / 2 - V_inv) / Id_n(VDD), with V_inv the inverter's threshold from equation (2) | -1.5 ps | -2.4 ps | -0.7 ps |
 | inverter | 1.3 C(Q) (VDD / 2) / Id_p(VDD), with 30% for the ramp of its gate | 27.5 ps | 43.3 ps | 41.2 ps |
-| total | | 86.9 ps | 134.2 ps | 169.3 ps |
+| total | | 87.0 ps | 134.5 ps | 169.7 ps |
 
-C(SO) is 14.5 fF at tt (junctions of mp1, mp0, mn1 and mp4a, gates of mn3, mp2 and both inverter devices, and 6.54 fF of wiring), C(SM) 5.8 fF and C(Q) 11.2 fF. The 0.3 over 1.5 um inverter puts its threshold at 0.67 V at tt, above VDD/2, so the output starts to rise before the losing node reaches VDD/2 (the negative crossing), and its 1.5 um PMOS drives the 10 fF load in 27 ps. The latch PMOS at 0.13 um have less gate area on SO than those at 0.26 um, which shortens tau.
+C(SO) is 14.6 fF at tt (junctions of mp1, mp0, mn1 and mp4a, gates of mn3, mp2 and both inverter devices, and 6.59 fF of wiring), C(SM) 5.8 fF and C(Q) 11.2 fF. The 0.3 over 1.5 um inverter puts its threshold at 0.67 V at tt, above VDD/2, so the output starts to rise before the losing node reaches VDD/2 (the negative crossing), and its 1.5 um PMOS drives the 10 fF load in 27 ps. The latch PMOS at 0.13 um have less gate area on SO than those at 0.26 um, which shortens tau.
 
 The module has no term for the sag of the winning node. At ff_1v32_125 the winner of this record sags to 0.73 V on the extracted netlist, the other output stands at 0.149 V as the expected one crosses VDD/2, and the sense bench counts no delay there (doc/sense.md). The section Probes below has a record that avoids this.
 
@@ -105,21 +105,21 @@ The module has no term for the sag of the winning node. At ff_1v32_125 the winne
 
 Energy at tt is the swing of every node that a sense moves, with 5% for the current through both devices of a switching stage:
 
-    E = 1.05 (C(SO) + 2 C(SM) + C(Q)) VDD^2 = 1.05 (14.5 + 2 x 5.8 + 11.2) fF x 1.44 V^2 = 56.5 fJ
+    E = 1.05 (C(SO) + 2 C(SM) + C(Q)) VDD^2 = 1.05 (14.6 + 2 x 5.8 + 11.2) fF x 1.44 V^2 = 56.6 fJ
 
-SM counts twice because under the DEQ both SM and SMB fall to VSS and are pulled back to SO and SOB after every sense. The 10 fF load alone is 14.4 fJ and the wiring 1.44 (6.54 + 2 x 3.39) = 19.2 fJ, so 34 fJ of the 45 fJ budget is spent before any device. Of the 21 records of the grid that meet the delay and offset budgets, none predicts less than 55.9 fJ (a 0.4 um pass PMOS, at 139 ps of lag). The smallest predicted energy in the grid, 49.1 fJ, belongs to a record with 1.2 um latch NMOS at 0.18 um, whose delay is 275 ps and whose offset misses its budget.
+SM counts twice because under the DEQ both SM and SMB fall to VSS and are pulled back to SO and SOB after every sense. The 10 fF load alone is 14.4 fJ and the wiring 1.44 (6.59 + 2 x 3.38) = 19.2 fJ, so 34 fJ of the 45 fJ budget is spent before any device. Of the 21 records of the grid that meet the delay and offset budgets, none predicts less than 55.9 fJ (a 0.4 um pass PMOS, at 139 ps of lag). The smallest predicted energy in the grid, 49.1 fJ, belongs to a record with 1.2 um latch NMOS at 0.18 um, whose delay is 275 ps and whose offset misses its budget.
 
 ## Latch-split lag
 
-    R(mp1) (C(SO) + C(SM)) = 4.74 kOhm x 20.3 fF = 96.5 ps at ss_1v08_125
+    R(mp1) (C(SO) + C(SM)) = 4.74 kOhm x 20.4 fF = 96.7 ps at ss_1v08_125
 
 The narrow pass PMOS saves energy and SAE load and costs lag. The module records this trade in the record's [[trade]] entries, and `python3 -m ledger_pair.sizing trade` prints it: the chosen record with only the pass PMOS changed.
 
 | pass PMOS | lag at ss_1v08_125 | energy at tt | delay at ss_1v08_m55 | SAE gate load at tt |
 |---|---|---|---|---|
-| 0.6 um, 1 finger (chosen) | 96.5 ps | 56.5 fJ | 169.3 ps | 9.8 fF |
-| 1.0 um, 1 finger | 60.7 ps | 57.4 fJ | 172.3 ps | 11.1 fF |
-| 1.2 um, 2 fingers | 49.9 ps | 57.6 fJ | 174.7 ps | 11.5 fF |
+| 0.6 um, 1 finger (chosen) | 96.7 ps | 56.6 fJ | 169.7 ps | 9.8 fF |
+| 1.0 um, 1 finger | 60.8 ps | 57.5 fJ | 172.6 ps | 11.1 fF |
+| 1.2 um, 2 fingers | 49.9 ps | 57.5 fJ | 174.7 ps | 11.5 fF |
 | 1.6 um, 2 fingers | 38.8 ps | 58.3 fJ | 177.6 ps | 12.8 fF |
 | 2.0 um, 2 fingers | 31.8 ps | 58.9 fJ | 179.7 ps | 14.0 fF |
 
@@ -138,7 +138,7 @@ With the starting sizes the extracted share at ss_1v08_125 was about a third. Th
 
 ## Second simulations
 
-Each predicted figure was compared once with ngspice at tt on the schematic, with the predicted wiring added as capacitors (`make -C doc/runs/sizing_second -j3`, 2026-12-23, this record; its README has the runs and tests/test_sizing_second.py the checks of its script):
+Each predicted figure was compared once with ngspice at tt on the schematic, with the predicted wiring added as capacitors (`make -C doc/runs/sizing_second -j3`, 2026-12-23; its README has the runs and tests/test_sizing_second.py the checks of its script). They were made against the record before the edge pins (commit f2bc47a), which has the same sizes and predicted 6.54 fF of wiring on SO and 3.39 fF on SM, so the predictions below are that record's:
 
 | figure | predicted | simulated | ratio |
 |---|---|---|---|
@@ -151,15 +151,17 @@ Each predicted figure was compared once with ngspice at tt on the schematic, wit
 
 All lie within a factor of 2. The delay is a third short, because the output stage is slower than the step-input estimate while its gate falls with the losing node. The offset comes out a quarter high, so the offset budget is the conservative side of the module and keeps the latch NMOS larger than the bench needs. With the Table 1 referrals and the 0.20 um footers of the first record the same comparison gave 9.51 against 6.22 mV.
 
+The runs have not been repeated on the present record. For the same figures it predicts 87.0 ps, 56.6 fJ, 9.32 mV, 27.2 and 28.6 mV per fF and 65.0 ps (the tt lag, which compare.py computes from the record), each within 0.4% of the predictions above.
+
 ## Wiring prediction
 
 ledger_pair/wiring.py follows each labelled net through the painted Metal1 to Metal4, vias and poly (poly over diffusion is the gate and is left out), and adds the capacitance to substrate of each layer's area and outline, the overlap with every other shape above or below, and the sidewall capacitance to the nearest facing shape on each side, with the kit's nominal values. tests/test_wiring.py checks a lone wire and a wire with one neighbour against the hand sums.
 
 | net | predicted | extracted (sign-off run of this tree) | ratio |
 |---|---|---|---|
-| SO | 6.54 fF | 6.14 fF | 0.94 |
-| SOB | 6.51 fF | 6.15 fF | 0.94 |
-| SM | 3.39 fF | 3.05 fF | 0.90 |
+| SO | 6.59 fF | 6.14 fF | 0.93 |
+| SOB | 6.56 fF | 6.15 fF | 0.94 |
+| SM | 3.38 fF | 3.05 fF | 0.90 |
 | SMB | 3.41 fF | 3.06 fF | 0.90 |
 
 With the starting sizes the same prediction gave 6.70 and 3.34 fF against 6.33 and 3.04 fF extracted. Both SO rows (3 fF) and both SM rows (1.5 fF) stay missed.
