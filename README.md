@@ -33,7 +33,7 @@ signoff signs off lp_sa_deq, lp_sa_conv, lp_bl_precharge and lp_column64. lp_bit
 
 The amplifier benches are in benches/, and each holds both amplifiers in one run. benches/offset.sp finds the input offset on one mismatch sample and runs at every corner, without mismatch and with 40 fixed seeds (doc/offset.md). benches/sense.sp measures the delay from SAE to the output and the energy of one sense cycle, and benches/wake.sp the time from the power-down release to the first correct read, both at every corner (doc/sense.md). benches/leakage.sp reads the power-down leakage at ff and 125 C (doc/leakage.md). The symmetry test, `python3 -m ledger_pair.cap_match`, reads the extracted netlist of each cell and holds every mirrored pair of nets (SO and SOB, SM and SMB, BL and BLB, Q and QB) to each other in junctions, wiring and every coupling. signoff runs it as the benches match_deq and match_conv, and `make check-matching` runs it on both cells outside signoff.
 
-benches/bitline_cap.sp measures the capacitance of BL and BLB of the extracted column, and our own row bitline_match holds them within 1% of each other. benches/cell_read.sp reads the current of one cell in row 0 and in row 63 at every corner, and benches/restore.sp times the precharge set's restore of the bitline pair (doc/bitcell.md).
+benches/bitline_cap.sp measures the capacitance of BL and BLB of the extracted column, and our own row bitline_match holds them within 1% of each other. benches/cell_read.sp reads the current of one cell in row 0 and in row 63 at every corner, and benches/restore.sp times the precharge set's restore of the bitline pair (doc/bitcell.md). benches/cell_margins.sp measures the read and hold static noise margins and the write margin of the cells in rows 0 and 63, and our own rows hold the read and write margins to at least 10% of VDD (doc/bitcell.md, section Stability).
 
 The faults are patches in tests/faults/ that signoff applies to a copy of the project. deq_device_deleted removes mp4a from the layout and must fail LVS. guard_ring_removed leaves out the p+ ring and must fail `make check-guard-ring`, our own KLayout check that every gate sits inside a closed, contacted and strapped p+ ring. latch_nmos_longer draws mn1 of lp_sa_deq 20% longer in both views and must fail offset_systematic.
 
@@ -45,7 +45,7 @@ The faults are patches in tests/faults/ that signoff applies to a copy of the pr
 | doc/offset.md | the offset bench, its sign convention, its checks and the offset of both amplifiers |
 | doc/sense.md | the sense and wake benches, the delay, energy and wake time of both amplifiers, and the cost of the DEQ |
 | doc/leakage.md | the leakage bench, the leakage paths in power-down and what each would cost to cut |
-| doc/bitcell.md | the bitcell tile, the precharge set and lp_column64: sizes, layout, bitline capacitance and read current beside the kit's cell |
+| doc/bitcell.md | the bitcell tile, the precharge set and lp_column64: sizes, layout, bitline capacitance, read current and stability margins beside the kit's cell |
 | doc/sizing.md | the sizing module, its budgets with the chosen record's numbers, the second simulations and the probes |
 | doc/design_review.rst | each finding of the design review, and the test or run that covers it |
 | doc/runtime.md | time of each bench, of the sign-off run and of CI on two cores |

@@ -38,7 +38,7 @@ The pull-up ratio, pull-up beta over pass-gate beta, is 0.37 at tt (0.5 by W/L).
 
     beta_pg ((VDD - V_BL - Vth_pg)(V_trip - V_BL) - (V_trip - V_BL)^2 / 2) = I_pu
 
-At tt I_pu = 47.7 uA, and the highest bitline voltage that still writes is 232 mV. It is lowest at sf, 1.08 V, -55 C, with a slow pass gate and a fast pull-up, at 157 mV. The write driver takes BL to 0 V, so this is the margin that it has. The estimate leaves out the body effect of the pass gate, whose source sits at V_BL above its bulk, so the true figures lie lower, most at the cold corners where the gate drive is smallest.
+At tt I_pu = 47.7 uA, and the highest bitline voltage that still writes is 232 mV. It is lowest at sf, 1.08 V, -55 C, with a slow pass gate and a fast pull-up, at 157 mV. The write driver takes BL to 0 V, so this is the margin that it has. The estimate leaves out the body effect of the pass gate, whose source sits at V_BL above its bulk, so the figures of this model lie lower, most at the cold corners where the gate drive is smallest. The model also holds QB at 0 V until Q reaches the trip point, and the whole cell flips well before that (section Stability).
 
 From `make -C doc/runs/bitcell_hand` on 2026-12-23 (mV and uA):
 
@@ -269,3 +269,37 @@ Over the 16 conditions the extracted cell reads 38.75 to 121.60 uA in row 0, aga
 | read current at tt | 73.3 uA (row 0, extracted) | 61.0 uA (schematic) |
 | read current at ss, 1.08 V, 125 C | 38.8 uA | 31.9 uA |
 | area a bit | 3.97 um2 | 3.01 um2 |
+
+## Stability
+
+benches/cell_margins.sp measures three margins of lp_bitcell in rows 0 and 63 of the extracted lp_column64 at every corner. The read and hold static noise margins are the side of the largest square that fits in a lobe of the cell's butterfly, the smaller lobe counting (Seevinck), with the wordline on and both bitlines held at VDD for read and with the wordline off for hold. The write margin is the highest BL at which a cell that holds Q = 1 flips, with its wordline on and BLB at VDD. VDD differs by corner, so the bench prints each margin in mV and in % of the corner's VDD. Our own rows cell_read_snm and cell_write_margin hold the read and the write margin to at least 10% of VDD at every corner, and the stretch row cell_hold_snm prints the hold margin against the same 10%.
+
+The bench cuts the cell's loop without changing the cell. It holds two instances of the column. In one a source forces Q of rows 0 and 63 and the bench reads QB, and in the other it forces QB and reads Q, because the inverter whose output is forced only feeds the source. The sources sit on the storage nets Q0, QB0, Q63 and QB63, which in the extracted netlist carry the gates of the other inverter and reach the drains through the extracted wire pieces. The squares are found in axes turned by 45 degrees, where controlled sources solve each half-curve for the second coordinate, and a finer sweep over the peak of each lobe gives its height. For the write a DC sweep of BL in steps of VDD/30 follows the held state until it ends, and a second sweep in steps of VDD/1200 fixes the flip to 1 mV at 1.2 V. The README of doc/runs/cell_margins gives the method and the bench's checks, and tests/test_cell_margins.py runs it on behavioural cells whose margins follow by hand.
+
+A second reading at tt on the same extracted netlist (`make -C doc/runs/cell_margins -j3 second`) finds the squares on the plain half-curves with a separate script, which places the two corners of each square on the curves directly, and writes the cells in a slow transient. Every lobe agreed with the bench within 0.04 mV and the write within 0.6 mV, against tolerances of 0.5 and 2 mV.
+
+Our cell is from the `signoff run signoff/readpath.toml --only spec` of this tree (extracted, the smaller of rows 0 and 63), and the kit's 6T cell from `make -C doc/runs/cell_margins -j3` on 2026-12-23, which runs the same bench on a column of 64 copies of the kit's netlist. Margins in mV, with % of VDD:
+
+| corner | read, ours | read, kit | hold, ours | hold, kit | write, ours | write, kit |
+|---|---|---|---|---|---|---|
+| tt | 236.0 (19.7%) | 213.9 (17.8%) | 479.8 (40.0%) | 486.4 (40.5%) | 396.0 (33.0%) | 420.0 (35.0%) |
+| ff, 1.32 V, -55 C | 253.8 (19.2%) | 228.2 (17.3%) | 513.6 (38.9%) | 515.0 (39.0%) | 449.9 (34.1%) | 473.0 (35.8%) |
+| fs, 1.32 V, -55 C | 248.4 (18.8%) | 220.1 (16.7%) | 526.7 (39.9%) | 534.9 (40.5%) | 477.4 (36.2%) | 502.7 (38.1%) |
+| sf, 1.32 V, -55 C | 296.9 (22.5%) | 273.3 (20.7%) | 544.3 (41.2%) | 542.8 (41.1%) | 381.7 (28.9%) | 404.8 (30.7%) |
+| ss, 1.32 V, -55 C | 290.1 (22.0%) | 263.1 (19.9%) | 564.3 (42.8%) | 571.5 (43.3%) | 410.3 (31.1%) | 436.7 (33.1%) |
+| ff, 1.32 V, 125 C | 182.0 (13.8%) | 154.3 (11.7%) | 446.2 (33.8%) | 453.5 (34.4%) | 523.6 (39.7%) | 562.1 (42.6%) |
+| fs, 1.32 V, 125 C | 179.0 (13.6%) | 148.7 (11.3%) | 457.2 (34.6%) | 471.1 (35.7%) | 556.6 (42.2%) | 592.9 (44.9%) |
+| sf, 1.32 V, 125 C | 238.7 (18.1%) | 212.5 (16.1%) | 486.5 (36.9%) | 491.4 (37.2%) | 443.3 (33.6%) | 475.2 (36.0%) |
+| ss, 1.32 V, 125 C | 236.2 (17.9%) | 206.9 (15.7%) | 502.3 (38.1%) | 514.8 (39.0%) | 479.6 (36.3%) | 510.4 (38.7%) |
+| ff, 1.08 V, -55 C | 230.7 (21.4%) | 213.6 (19.8%) | 443.9 (41.1%) | 444.6 (41.2%) | 315.9 (29.2%) | 333.9 (30.9%) |
+| fs, 1.08 V, -55 C | 218.7 (20.3%) | 199.0 (18.4%) | 450.4 (41.7%) | 457.8 (42.4%) | 350.1 (32.4%) | 369.9 (34.2%) |
+| sf, 1.08 V, -55 C | 263.7 (24.4%) | 249.3 (23.1%) | 466.4 (43.2%) | 463.4 (42.9%) | 250.2 (23.2%) | 267.3 (24.8%) |
+| ss, 1.08 V, -55 C | 249.9 (23.1%) | 232.1 (21.5%) | 483.6 (44.8%) | 490.0 (45.4%) | 285.3 (26.4%) | 306.0 (28.3%) |
+| ff, 1.08 V, 125 C | 172.1 (15.9%) | 153.8 (14.2%) | 384.6 (35.6%) | 389.8 (36.1%) | 386.1 (35.8%) | 411.3 (38.1%) |
+| fs, 1.08 V, 125 C | 163.6 (15.2%) | 143.0 (13.2%) | 391.7 (36.3%) | 403.6 (37.4%) | 424.8 (39.3%) | 450.0 (41.7%) |
+| sf, 1.08 V, 125 C | 217.9 (20.2%) | 202.0 (18.7%) | 417.2 (38.6%) | 419.2 (38.8%) | 315.9 (29.2%) | 337.5 (31.2%) |
+| ss, 1.08 V, 125 C | 210.5 (19.5%) | 191.5 (17.7%) | 432.2 (40.0%) | 441.9 (40.9%) | 353.7 (32.8%) | 377.1 (34.9%) |
+
+Both rows are met at every corner. The lowest read margin is 179.0 mV (13.6% of VDD) at fs, 1.32 V, 125 C. In mV the lowest is 163.6 mV at fs, 1.08 V, 125 C, the corner where the hand estimate of section Read stability leaves the least room to the trip point. The lowest write margin is 250.2 mV (23.2%) at sf, 1.08 V, -55 C, with a slow pass gate against a fast pull-up. The hold margin is at least 33.8% of VDD. Row 0, at the bitline's driven end, gives the smaller read and hold margin at every corner, by 0.4 to 1.5 mV, and both rows flip at the same BL to the 1 mV step. The same bench on a column of copies of our schematic cell gives read margins 0.5 to 2.5 mV higher than the extracted column, and hold and write margins within 0.2 and 2.2 mV (README of doc/runs/cell_margins). The kit's cell keeps 6 to 18% less read margin than our schematic cell, because its pull-down is as wide as its pass gate (a cell ratio of 1 against our 1.5). The same weak pull-down lets BLB lift its QB further during a write, and its write margin is 5 to 8% higher. The hold margins agree within 3%.
+
+The hand estimate of section Write (232 mV at tt, 157 mV at sf, 1.08 V, -55 C) keeps QB at 0 V until Q reaches the trip point of the other inverter. In the whole cell BLB lifts QB through mpgr while Q is high, to the read level of section Read current (146 mV at tt), which weakens the pull-up mpul, and the held state ends with Q still near 0.95 V (a scratch DC sweep on the extracted column at tt gave Q = 0.95 V and QB = 0.23 V at BL = 400 mV, 3 mV above the flip). So the cell writes at 396 mV at tt and at 250 mV at sf, 1.08 V, -55 C, well above the hand figures, and a write driver that takes BL to 0 V has that much to spare.

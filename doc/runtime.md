@@ -19,12 +19,16 @@ One run of each bench, on one core (`taskset -c 6`), in a copy of the run folder
 | cell_read | two instances of the extracted lp_column64 with wire resistance, ss_1v08_m55 | 3.1 to 3.3 | 17 |
 | bitline_cap | the extracted lp_column64, ss_1v08_m55 | 2.5 to 2.6 | 1 |
 | restore | the extracted lp_column64, ss_1v08_m55 and ss_1v08_125 | 10.3 to 12.5 | 17 |
+| cell_margins | two instances of the extracted lp_column64 with wire resistance, tt | 19.3 to 22.9 | 17 |
+| cell_margins | the same, sf_1v08_m55 | 22.2 | (as above) |
 
 On the first floorplan the same runs took 1.44 to 1.77 core-seconds.
 
 The offset bench must stay under 2 core-seconds a run. It runs 8 transients of 2.6 ns, of about 70 time points each, and ngspice takes about 0.4 s to read the models.
 
 The cell_read and bitline_cap rows were measured on 2026-12-23 with `taskset -c 6`, three runs each, in copies of the run folders of `signoff sim`. cell_read takes one DC operating point of two columns of 387 devices and about 1,400 wire resistors each, and bitline_cap two AC points of one column. The restore row was measured the same way, once at each of two corners and once more at the first; it runs one transient of 600 ps with a 2 ps step.
+
+The cell_margins rows were measured on 2026-12-23 with `taskset -c 6`, three runs at tt and one at sf_1v08_m55, in copies of the run folders of `signoff sim`, while other jobs kept the machine's load near 2. A run solves two columns of 387 devices and about 1,400 wire resistors each through eight DC sweeps: 31 and twice 13 points of u for read and again for hold, then 31 and 81 points of BL for the write, about 1,050 Newton steps in all. The first point past the end of the held branch in the fine write sweep takes about 300 of them.
 
 The sense, wake and leakage rows were measured on the tree of issue 13 (sense and wake with `taskset -c 6`, leakage as given in the leakage document). The sense bench runs one transient of 5 ns with four instances and a 5 ps step. The wake bench runs 20 transients of 0.6 to 2.5 ns, one for each SAE time of its grid, with four instances and a 10 ps step.
 
@@ -79,5 +83,6 @@ These are not part of CI, apart from the sweep at tt and the second reading of t
 | hand figures of the bitcell at 17 corners | about 3 s | `make -C doc/runs/bitcell_hand` |
 | precharge width sweep, 51 widths at ss_1v08_m55 | about 9 s on three cores | `make -C doc/runs/precharge -j3 choose` |
 | precharge restore at three corners, after a write and with the amplifier | about 3 s on three cores | `make -C doc/runs/precharge -j3` |
+| stability margins of our cell and the kit's cell at 17 corners, and the second reading at tt, 37 runs | 172 s on three cores | `make -C doc/runs/cell_margins -j3` |
 
-The last four rows were measured on 2026-12-23 with `taskset -c 6` (the second simulations with `taskset -c 2,3`), each once.
+The four rows above the last were measured on 2026-12-23 with `taskset -c 6` (the second simulations with `taskset -c 2,3`), each once. The last row is the wall time of one run on 2026-12-23, without `taskset`, with at most three ngspice processes, including the layout build and the extraction of lp_column64.
