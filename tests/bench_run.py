@@ -40,10 +40,11 @@ def deck_body(deck):
     return "\n".join(kept) + "\n"
 
 
-def run_bench(deck, run_dir, cells, parameters):
+def run_bench(deck, run_dir, cells, parameters, kit=False):
     """Header with vdd and the parameters, then the cells, then the deck, run by ngspice in run_dir.
 
-    A cell is a path to a file or the text of one.
+    A cell is a path to a file or the text of one. With kit, the run loads the kit's
+    MOS models at tt, for a deck whose drivers are built from them.
     """
     bench = deck.stem
     ngspice = shutil.which("ngspice")
@@ -51,8 +52,16 @@ def run_bench(deck, run_dir, cells, parameters):
         pytest.fail(f"ngspice is not on PATH, so the {bench} bench cannot run")
 
     run_dir.mkdir(parents=True, exist_ok=True)
-    (run_dir / ".spiceinit").write_text("set num_threads=1\n")
+    spiceinit = ""
+    if kit:
+        root = os.environ.get("PDK_ROOT")
+        if not root:
+            pytest.fail(f"PDK_ROOT is not set, so the {bench} bench cannot load the kit's models")
+        spiceinit = (Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit").read_text() + "\n"
+    (run_dir / ".spiceinit").write_text(spiceinit + "set num_threads=1\n")
     lines = [f"* {bench} bench on stand-in cells", ".param vdd=1.2"]
+    if kit:
+        lines += [".lib cornerMOSlv.lib mos_tt", ".temp 25"]
     lines += [f".param {name}={value}" for name, value in parameters.items()]
     text = "\n".join(lines) + "\n"
     for cell in cells:
