@@ -4,20 +4,21 @@ Write-and-read pattern test of lp_array16x2: all-0, all-1, checkerboard and inve
 * passes over rows 0 to 15. A cell that a read disturbs reads wrong in the second pass.
 * The cells start at Q = 1, so the first pattern must flip every one of them.
 *
-* Read timing. sae_delay runs from the wordline driver's input edge to the start of
-* the 60 ps SAE ramp, which puts SAE at VDD/2 about 80 ps after the wordline at the
-* slow corners of the extracted array. That leaves about 110 mV of bitline split at
-* ss, 1.08 V, 125 C, the low end of the replica timer's 110 to 130 mV and above the
-* 90 mV floor. The 0.6 um pass PMOS hand the latch only about 20 mV of it, so the
-* slowest read (ss, 1.08 V, -55 C) needs about 520 ps from SAE at VDD/2 until both
-* outputs are within 10% of their rails, and sense_window gives it 630 ps.
+* Read timing, one for all corners and set by the slowest. sae_delay puts SAE at VDD/2
+* about 80 ps after the wordline at ss, 1.08 V on the extracted array, which leaves
+* about 107 mV of bitline split at 125 C. That is the low end of the replica timer's
+* 110 to 130 mV and clears the 90 mV floor. The 0.6 um pass PMOS hand the latch only
+* about 22 mV of it, so the slowest reads take a few hundred ps to settle, and
+* sense_window holds SAE up 630 ps past VDD/2 before the strobe.
 * The read cycle is set by the amplifier's restore through the same pass PMOS after
 * SAE falls. At 2 ns SO and SOB start the next read within 2 mV of each other at
 * ss, 1.08 V, 125 C, and recovery gives the first read after the writes as long.
 *
-* Write timing. write_pulse keeps the wordline up until the written cell has crossed
-* over at the slowest write corner, and the write cycle leaves the precharge about
-* 400 ps to bring a bitline back from 0 V.
+* Write timing. write_pulse keeps the wordline up until the written cell has flipped
+* at every corner, and the write cycle leaves the precharge about 400 ps to bring a
+* bitline back from 0 V. guard lets the wordline fall at the slowest corner before
+* the precharge or the write enable moves. The bench prints the margins behind these
+* choices.
 .param start=0.3n write_cycle=1n recovery=1.2n read_cycle=2n
 .param edge=30p wordline_start=40p write_pulse=300p guard=120p
 .param sae_delay=100p sae_ramp=60p sense_window=600p
@@ -198,6 +199,8 @@ xarray bl0 blb0 bl1 blb1 pcb
 .csparam start={start}
 .csparam block={block}
 .csparam first_read={first_read}
+.csparam write_cycle={write_cycle}
+.csparam write_pulse={write_pulse}
 .csparam read_cycle={read_cycle}
 .csparam wordline_start={wordline_start}
 .csparam sae_delay={sae_delay}
@@ -214,14 +217,15 @@ let low = 0.1 * vsupply
 let half = vsupply / 2
 let stop = start + 4 * block
 
-* Every output must exist before the long run starts. An output that nothing
-* drives has no node at all.
+* Every output and probed amplifier net must exist before the long run starts.
+* An output that nothing drives has no node at all, and a missing cell net
+* already fails its .nodeset.
 op
-foreach output do0 dob0 do1 dob1
+foreach net do0 dob0 do1 dob1 xarray.so_0 xarray.sob_0 xarray.so_1 xarray.sob_1
   let level = unread
-  let level = v($output)
+  let level = v($net)
   if level >= unread
-    echo pattern: the array has no output $output
+    echo pattern: the array has no net $net
     quit 1
   end
 end
@@ -239,20 +243,78 @@ end
 
 let split0 = unread
 let split1 = unread
+let rest0 = unread
+let rest1 = unread
 let split0 = v(bl0) - v(blb0)
 let split1 = v(bl1) - v(blb1)
+let rest0 = abs(v(xarray.so_0) - v(xarray.sob_0))
+let rest1 = abs(v(xarray.so_1) - v(xarray.sob_1))
 
-* A bit is right when, at the strobe just before SAE falls, the output of the
-* stored value (DO for Q = 1, DOB for Q = 0) stands above 90% of VDD and the other
-* below 10%. Anything else, a read that has not resolved included, is a wrong bit.
-* The split is V(BL) - V(BLB) as SAE crosses VDD/2, signed so that a split
-* towards the stored value is positive, and the wordline of the row must have
-* crossed VDD/2 before it.
+* Stored values are all-0, all-1, Q = 1 where row + column is odd
+* (checkerboard), and its inverse.
 set names = ( all-0 all-1 checkerboard inverse )
+
+* Writes. Q - QB of the written cell as its wordline driver's input starts to
+* rise, signed so that a cell that has taken the new value is positive.
+let least_write = unread
+let pattern = 0
+while pattern < 4
+  let index = pattern + 1
+  set index = "$&index"
+  set name = $names[$index]
+  let row = 0
+  while row < 16
+    set r = "$&row"
+    let at_release = start + pattern * block + row * write_cycle + wordline_start + write_pulse
+    foreach column 0 1
+      let odd = row + $column - 2 * floor((row + $column) / 2)
+      let stored = 0
+      if pattern = 1
+        let stored = 1
+      end
+      if pattern = 2
+        let stored = odd
+      end
+      if pattern = 3
+        let stored = 1 - odd
+      end
+      let q_level = unread
+      let qb_level = unread
+      meas tran q_level find v(xarray.q{$r}_{$column}) at=$&at_release
+      meas tran qb_level find v(xarray.qb{$r}_{$column}) at=$&at_release
+      if q_level >= unread | qb_level >= unread
+        echo pattern: the cell of row $&row in column $column cannot be read after its write in $name
+        quit 1
+      end
+      let written = q_level - qb_level
+      if stored = 0
+        let written = -written
+      end
+      if written < least_write
+        let least_write = written
+        set write_at = "row $&row in column $column of $name"
+      end
+    end
+    let row = row + 1
+  end
+  let pattern = pattern + 1
+end
+
+* Reads. A bit is right when the output of the stored value (DO for Q = 1, DOB
+* for Q = 0) is below 90% of VDD as SAE crosses VDD/2 and above it at the strobe
+* just before SAE falls, with the other output below 10% at the strobe. Anything
+* else, a read that has not resolved included, is a wrong bit. The split is
+* V(BL) - V(BLB) as SAE crosses VDD/2, signed so that a split towards the stored
+* value is positive, and the wordline of the row must have crossed VDD/2 before
+* it. A right bit settles when its output last rises through 90% of VDD, and the
+* restore is |V(SO) - V(SOB)| of each amplifier as the read's wordline driver
+* input starts to fall.
 let errors = 0
 let judged = 0
 let least = unread
 let soonest = unread
+let slowest = 0
+let worst_rest = 0
 let pattern = 0
 while pattern < 4
   let index = pattern + 1
@@ -263,7 +325,8 @@ while pattern < 4
     let row = 0
     while row < 16
       let begin = start + pattern * block + first_read + (16 * pass + row) * read_cycle
-      let at_sae = begin + wordline_start + sae_delay + sae_ramp / 2
+      let at_wordline = begin + wordline_start
+      let at_sae = at_wordline + sae_delay + sae_ramp / 2
       let at_strobe = begin + strobe
       let read = pass + 1
       let wordline_up = unread
@@ -288,34 +351,53 @@ while pattern < 4
         if pattern = 3
           let stored = 1 - odd
         end
+        set expected = do$column
+        set other = dob$column
+        if stored = 0
+          set expected = dob$column
+          set other = do$column
+        end
 
         let split = unread
+        let rest = unread
+        let before = unread
         let level = unread
-        let level_bar = unread
+        let level_other = unread
         meas tran split find split$column at=$&at_sae
-        meas tran level find v(do$column) at=$&at_strobe
-        meas tran level_bar find v(dob$column) at=$&at_strobe
-        if split >= unread | level >= unread | level_bar >= unread
+        meas tran rest find rest$column at=$&at_wordline
+        meas tran before find v($expected) at=$&at_sae
+        meas tran level find v($expected) at=$&at_strobe
+        meas tran level_other find v($other) at=$&at_strobe
+        if split >= unread | rest >= unread | before >= unread | level >= unread | level_other >= unread
           echo pattern: read $&read of row $&row in column $column of $name cannot be read
           quit 1
         end
 
         let toward = split
-        let expected = level
-        let other = level_bar
         if stored = 0
           let toward = -split
-          let expected = level_bar
-          let other = level
         end
         if toward < least
           let least = toward
           set least_at = "read $&read of row $&row in column $column of $name"
         end
-        if expected > high & other < low
+        if rest > worst_rest
+          let worst_rest = rest
+        end
+        if before < high & level > high & level_other < low
+          let settled = unread
+          meas tran settled when v($expected)=$&high cross=last from=$&begin to=$&at_strobe
+          if settled >= unread
+            echo pattern: the settle of read $&read of row $&row in column $column of $name cannot be timed
+            quit 1
+          end
+          if settled - at_sae > slowest
+            let slowest = settled - at_sae
+            set slowest_at = "read $&read of row $&row in column $column of $name"
+          end
         else
           let errors = errors + 1
-          echo pattern: wrong bit in read $&read of row $&row in column $column of $name holding $&stored with DO$column at $&level V and DOB$column at $&level_bar V
+          echo pattern: wrong bit in read $&read of row $&row in column $column of $name holding $&stored with $expected at $&before V as SAE crosses VDD/2 then $expected at $&level V and $other at $&level_other V at the strobe
         end
         let judged = judged + 1
       end
@@ -329,10 +411,18 @@ end
 * figures in mV and ps
 let least_mv = 1e3 * least
 let soonest_ps = 1e12 * soonest
+let slowest_ps = 1e12 * slowest
+let rest_mv = 1e3 * worst_rest
+let write_mv = 1e3 * least_write
 echo pattern: lowest split at $least_at
+echo pattern: slowest settle at $slowest_at
+echo pattern: least written at $write_at
 echo bit_errors = $&errors
 echo bits_judged = $&judged
 echo min_split_mv = $&least_mv
 echo wordline_to_sae_ps = $&soonest_ps
+echo settle_ps = $&slowest_ps
+echo restore_mv = $&rest_mv
+echo write_mv = $&write_mv
 .endc
 .end

@@ -15,7 +15,7 @@ LINE_F = 100e-15
 CELL_A = 200e-6
 PRECHARGE_OHM = 200
 PATTERNS = ("all-0", "all-1", "checkerboard", "inverse")
-FIGURES = ("bit_errors", "bits_judged", "min_split_mv", "wordline_to_sae_ps")
+FIGURES = ("bit_errors", "bits_judged", "min_split_mv", "wordline_to_sae_ps", "settle_ps", "restore_mv", "write_mv")
 WRONG = re.compile(r"^pattern: wrong bit in read (\d) of row (\d+) in column (\d) of ([\w-]+) holding", re.M)
 
 
@@ -61,20 +61,26 @@ def window(points):
     return " ".join(text)
 
 
-def array(weights=None, stuck=(), flipping=(), without=(), undriven=(), scale=None, lift=None):
+def array(weights=None, stuck=(), flipping=(), without=(), undriven=(), scale=None, lift=None, gain=None,
+          rest=None, qb_offset=None):
     """lp_array16x2 of behavioural cells, bitlines, precharge and one sampling amplifier a column.
 
     A cell writes while its wordline is up and one bitline is below VDD/2, and
     otherwise keeps its state. While its wordline is up it draws CELL_A times its
     weight (default 1) from the bitline on its Q = 0 side. A stuck cell holds
     Q = 1 whatever is written, and a flipping cell inverts its state at the end of
-    every read. The amplifier holds V(BL) - V(BLB) from the rise of SAE and drives
-    DO and DOB while SAE is up. scale and lift map a column to (time, value)
-    pairs: around those times the output of the stored value stands at scale
-    times VDD and both outputs are raised by lift times VDD. A port in without
-    is left out, and an output in undriven has nothing on it.
+    every read. The amplifier holds V(BL) - V(BLB) from the rise of SAE, and the
+    output of the held sign follows V(SAE) times the column's gain (default 1).
+    scale and lift map a column to (time, value) pairs: around those times that
+    output stands at scale times V(SAE) and both outputs are raised by lift
+    times V(SAE). rest maps a column to a constant V(SO) - V(SOB) in V, and
+    qb_offset maps a cell to a voltage taken off its QB. A port in without is
+    left out, and an output in undriven has nothing on it.
     """
     weights = weights or {}
+    gain = gain or {}
+    rest = rest or {}
+    qb_offset = qb_offset or {}
     scale = scale or {}
     lift = lift or {}
     ports = []
@@ -115,7 +121,8 @@ def array(weights=None, stuck=(), flipping=(), without=(), undriven=(), scale=No
                 lines += [f"C{copy} {copy} VSS 1f",
                           f"B{copy} VSS {copy} I = 1m * {up} * ({target} - v({copy}, VSS)) + {hold}"]
                 current += f" + 1m * {down} * v({copy}, {q})"
-            lines += [f"C{q} {q} VSS 1f", f"B{q} VSS {q} I = {current}", f"B{qb} {qb} VSS V = v(VDD, {q})"]
+            lines += [f"C{q} {q} VSS 1f", f"B{q} VSS {q} I = {current}",
+                      f"B{qb} {qb} VSS V = v(VDD, {q}) - {qb_offset.get((row, column), 0)}"]
             high = sigmoid(f"(v({q}, VSS) - {supply} / 2) / 20m")
             weight = weights.get((row, column), 1)
             pulls[bl].append(f"{weight} * {wordline} * (1 - {high})")
@@ -125,7 +132,10 @@ def array(weights=None, stuck=(), flipping=(), without=(), undriven=(), scale=No
 
         held = f"S{column}"
         lines += [f"C{held} {held} VSS 1f",
-                  f"B{held} VSS {held} I = 1m * (1 - {sae}) * (v({bl}, {blb}) - v({held}, VSS))"]
+                  f"B{held} VSS {held} I = 1m * (1 - {sae}) * (v({bl}, {blb}) - v({held}, VSS))",
+                  f"BSO_{column} SO_{column} VSS V = {supply}",
+                  f"BSOB_{column} SOB_{column} VSS V = {supply} - {rest.get(column, 0)}"]
+
         level_scale, level_lift = "1", "0"
         if column in scale:
             lines.append(f"Vscale{column} scale{column} VSS PWL(0 1 {window((t, v, 1) for t, v in scale[column])})")
@@ -137,7 +147,8 @@ def array(weights=None, stuck=(), flipping=(), without=(), undriven=(), scale=No
             if output in without or output in undriven:
                 continue
             decision = sigmoid(f"{sign}v({held}, VSS) / 5m")
-            lines.append(f"B{output} {output} VSS V = {supply} * {sae} * ({decision} * {level_scale} + {level_lift})")
+            lines.append(f"B{output} {output} VSS V = v(SAE, VSS) * {gain.get(column, 1)} * ({decision} * {level_scale}"
+                         f" + {level_lift})")
     lines += [".ends lp_array16x2", ""]
     return "\n".join(lines)
 
@@ -167,19 +178,33 @@ def wrong_bits(result):
 
 # right arrays
 
-@pytest.mark.parametrize("weights, least", [
-    ({(3, 0): 0.8, (12, 1): 0.9}, (3, 0)),
-    ({(3, 0): 0.9, (12, 1): 0.8}, (12, 1)),
-], ids=["row3_lower", "row12_lower"])
-def test_right_array_gives_no_wrong_bit(tmp_path, weights, least):
-    result = run_bench(tmp_path, [array(weights=weights)])
+def hand_settle_ps(gain):
+    """SAE at VDD/2 to an output of gain times V(SAE) at 90% of VDD, on the deck's linear SAE ramp."""
+    return 1e12 * TIMING["sae_ramp"] * (0.9 / gain - 0.5)
+
+
+# each case has its lowest split, slowest settle, largest restore and least write
+# in the other column from the other case
+@pytest.mark.parametrize("edits, least, least_split, settle, restore, write", [
+    ({"weights": {(3, 0): 0.8, (12, 1): 0.9}, "gain": {0: 1.0, 1: 1.2}, "rest": {0: 0.006, 1: -0.004},
+      "qb_offset": {(2, 0): 0.1, (13, 1): 0.05}}, (3, 0), 0.8, hand_settle_ps(1.0), 6, 1100),
+    ({"weights": {(3, 0): 0.9, (12, 1): 0.7}, "gain": {0: 1.5, 1: 1.1}, "rest": {0: 0.004, 1: -0.007},
+      "qb_offset": {(2, 0): 0.05, (13, 1): 0.15}}, (12, 1), 0.7, hand_settle_ps(1.1), 7, 1050),
+], ids=["column0_worst", "column1_worst"])
+def test_right_array_gives_no_wrong_bit(tmp_path, edits, least, least_split, settle, restore, write):
+    result = run_bench(tmp_path, [array(**edits)])
     figures = assert_counted(result, 0)
+
     # the wordline follows its driver's input by a few ps
     ideal_ps = 1e12 * (TIMING["sae_delay"] + TIMING["sae_ramp"] / 2 - TIMING["edge"] / 2)
     assert ideal_ps - 25 < figures["wordline_to_sae_ps"] < ideal_ps
-    assert figures["min_split_mv"] == pytest.approx(hand_split_mv(0.8, figures["wordline_to_sae_ps"]), rel=0.03)
+    assert figures["min_split_mv"] == pytest.approx(hand_split_mv(least_split, figures["wordline_to_sae_ps"]), rel=0.03)
     row, column = least
     assert re.search(rf"^pattern: lowest split at read \d of row {row} in column {column} of ", result.log, re.M)
+
+    assert figures["settle_ps"] == pytest.approx(settle, abs=0.5)
+    assert figures["restore_mv"] == pytest.approx(restore, abs=0.01)
+    assert figures["write_mv"] == pytest.approx(write, abs=15)
 
 
 # wrong bits, counted by hand
@@ -213,8 +238,8 @@ def test_wrong_bits_are_counted(tmp_path):
 # arrays that cannot be read
 
 @pytest.mark.parametrize("edits, message", [
-    ({"undriven": ("DO1",)}, r"pattern: the array has no output do1"),
-    ({"undriven": ("DOB0",)}, r"pattern: the array has no output dob0"),
+    ({"undriven": ("DO1",)}, r"pattern: the array has no net do1"),
+    ({"undriven": ("DOB0",)}, r"pattern: the array has no net dob0"),
     ({"without": ("DO1",)}, None),
 ], ids=["do1_undriven", "dob0_undriven", "do1_absent"])
 def test_missing_output_fails(tmp_path, edits, message):
@@ -222,6 +247,34 @@ def test_missing_output_fails(tmp_path, edits, message):
     assert_no_figure(result)
     if message:
         assert re.search(message, result.log), result.log
+
+
+@pytest.mark.parametrize("net, message", [
+    ("SOB_1", r"pattern: the array has no net xarray.sob_1"),
+    ("Q7_0", r"Nodeset on non-existent node - xarray.q7_0"),
+    ("QB15_1", r"Nodeset on non-existent node - xarray.qb15_1"),
+])
+def test_missing_inner_net_fails(tmp_path, net, message):
+    cell = re.sub(rf"^(\S+) {net} VSS ", r"\1 renamed VSS ", array(), flags=re.M)
+    cell = re.sub(rf"\b{net}\b", "renamed", cell)
+    result = run_bench(tmp_path, [cell])
+    assert_no_figure(result)
+    assert re.search(message, result.log), result.log
+
+
+def test_wordline_that_does_not_rise_fails(tmp_path):
+    shorted = array().replace(".ends lp_array16x2", "Rshort WL7 VSS 1\n.ends lp_array16x2")
+    result = run_bench(tmp_path, [shorted])
+    assert_no_figure(result)
+    assert re.search(r"pattern: the wordline of row 7 does not rise before SAE in read 1 of all-0", result.log), result.log
+
+
+def test_run_that_stops_early_fails(tmp_path):
+    broken = array().replace(".ends lp_array16x2", "Bbroken broken VSS V = sqrt(20n - time)\n"
+                                                    "Rbroken broken VSS 1k\n.ends lp_array16x2")
+    result = run_bench(tmp_path, [broken])
+    assert_no_figure(result)
+    assert re.search(r"pattern: the transient run does not reach [\d.]+ ns", result.log), result.log
 
 
 def test_missing_array_fails(tmp_path):
