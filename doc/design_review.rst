@@ -50,8 +50,8 @@ Plan review
      - covered
    * - 9
      - The bitcell tile fails DRC alone.
-     - lp_bitcell is not in the cell list of signoff/readpath.toml. A scratch run of the kit's decks on the lone tile flags NW.c, NW.f, pSD.g and LU.a, though not LU.b (doc/bitcell.md, section The tile alone). lp_column64 carries strap rows with substrate and NWell taps under rows 0 and 31 and over row 63, and passes DRC, LVS and extraction in every sign-off run. lp_array16x2 comes in the second half of step 5.
-     - open
+     - lp_bitcell is not in the cell list of signoff/readpath.toml. A scratch run of the kit's decks on the lone tile flags NW.c, NW.f, pSD.g and LU.a, though not LU.b (doc/bitcell.md, section The tile alone). lp_column64 carries strap rows with substrate and NWell taps under rows 0 and 31 and over row 63, and passes DRC, LVS and extraction in every sign-off run. lp_array16x2 carries the same strap rows under row 0 and over row 15 of each column, passes DRC, LVS (260 devices, 29 ports) and extraction in every sign-off run, and the locked row pattern reads it at every corner (doc/array.md).
+     - covered
    * - 10
      - The first landings could not list open rows.
      - The pending list is locked with a row per part. ``signoff run`` compares the lock on every CI run, and the project narrows the rows.

@@ -56,7 +56,7 @@ Metal1 carries the local nets: drain straps, dummy ties, the VV strap over each 
 
 ### Pins at the edges
 
-The ports carry their labels inside the ring, which is enough for signoff's benches, but a column above the cell must reach them from outside. BL and BLB therefore leave the outer pass contact in Metal1, go up to Metal3 between the SAE pad and the PD bus, where Metal2 and Metal3 are free, and run in Metal3 along the ring's outer edge to the top edge of the cell. SAE leaves its Metal2 column in Metal3 and PD its bus in Metal2, both out to the two side edges. VDD and VSS are reached from above with via stacks on the VDD strip under the ring and on the ring itself. The pins are drawn on both halves like everything else, so they keep the cell a mirror image, and lp_array16x2 (Array, section Layout) is built on them.
+The ports carry their labels inside the ring, which is enough for signoff's benches, but a column above the cell must reach them from outside. BL and BLB therefore leave the outer pass contact in Metal1, go up to Metal3 between the SAE pad and the PD bus, where Metal2 and Metal3 are free, and run in Metal3 along the ring's outer edge to the top edge of the cell. SAE leaves its Metal2 column in Metal3 and PD its bus in Metal2, both out to the two side edges. VDD and VSS are reached from above with via stacks on the VDD strip under the ring and on the ring itself. The pins are drawn on both halves like everything else, so they keep the cell a mirror image, and lp_array16x2 is built on them (lp_array16x2, section Layout).
 
 A pass PMOS of two fingers puts its BL contact between two SO contacts, whose Metal2 plate and Metal3 track leave it no way out. The generator then draws no BL pin, and the array writer refuses such an amplifier, naming mp1. The chosen record has one finger, so this does not arise today, but a wider pass PMOS in two fingers will need the chain drawn as BL, SO, BL.
 

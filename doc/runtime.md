@@ -21,6 +21,7 @@ One run of each bench, on one core (`taskset -c 6`), in a copy of the run folder
 | restore | the extracted lp_column64, ss_1v08_m55 and ss_1v08_125 | 10.3 to 12.5 | 17 |
 | cell_margins | two instances of the extracted lp_column64 with wire resistance, tt | 19.3 to 22.9 | 17 |
 | cell_margins | the same, sf_1v08_m55 | 22.2 | (as above) |
+| pattern | the extracted lp_array16x2 with the bench's drivers, tt and ss_1v08_125 | 86.1 to 86.3 | 17 |
 
 On the first floorplan the same runs took 1.44 to 1.77 core-seconds.
 
@@ -29,6 +30,8 @@ The offset bench must stay under 2 core-seconds a run. It runs 8 transients of 2
 The cell_read and bitline_cap rows were measured on 2026-12-23 with `taskset -c 6`, three runs each, in copies of the run folders of `signoff sim`. cell_read takes one DC operating point of two columns of 387 devices and about 1,400 wire resistors each, and bitline_cap two AC points of one column. The restore row was measured the same way, once at each of two corners and once more at the first; it runs one transient of 600 ps with a 2 ps step.
 
 The cell_margins rows were measured on 2026-12-23 with `taskset -c 6`, three runs at tt and one at sf_1v08_m55, in copies of the run folders of `signoff sim`, while other jobs kept the machine's load near 2. A run solves two columns of 387 devices and about 1,400 wire resistors each through eight DC sweeps: 31 and twice 13 points of u for read and again for hold, then 31 and 81 points of BL for the write, about 1,050 Newton steps in all. The first point past the end of the held branch in the fine write sweep takes about 300 of them.
+
+The pattern row was measured on 2026-12-23 with `taskset -c 5`, once at each of the two corners, in copies of the run folders of `signoff sim`. A run is one transient of 325 ns with a 100 ps step through 4 blocks of 16 writes and 32 reads, on the array's 260 devices and about 900 wiring capacitors. Its 17 corners take about 24 core-minutes, the largest part of a sign-off run now.
 
 The sense, wake and leakage rows were measured on the tree of issue 13 (sense and wake with `taskset -c 6`, leakage as given in the leakage document). The sense bench runs one transient of 5 ns with four instances and a 5 ps step. The wake bench runs 20 transients of 0.6 to 2.5 ns, one for each SAE time of its grid, with four instances and a 10 ps step.
 
