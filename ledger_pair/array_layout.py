@@ -1,14 +1,12 @@
 """lp_array16x2: two columns of tiles, the amplifier of column 0 below them and that of column 1 above (doc/array.md)."""
 
-import argparse
-import os
 import sys
 
 from . import cells
 from . import rules as r
 from . import sa_layout
 from .column_layout import HALF_VIA, PAD_LONG, PAD_SHORT, RAIL_NETS, Pen, Precharge, Strap, Tile, column_stack, rail_ends, rail_xs
-from .layout import RING_W, LayoutError, Paint, write_tcl
+from .layout import RING_W, LayoutError, Paint, writer_main
 
 # All coordinates are 5 nm grid units, from the lower left corner of column 0's
 # lower strap. Column 1 is column 0 mirrored in x, so that the two share the WL
@@ -184,21 +182,7 @@ def size_lines(name, paint, info):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="write the Magic Tcl of the bitcell array")
-    parser.add_argument("cell")
-    parser.add_argument("outdir")
-    args = parser.parse_args(argv)
-    try:
-        cell, paint, info = build(args.cell)
-        if not os.path.isdir(args.outdir):
-            raise LayoutError(f"output folder {args.outdir} does not exist")
-        write_tcl(paint, cell.name, os.path.join(args.outdir, cell.name + ".tcl"))
-    except (KeyError, LayoutError, cells.RecordError) as error:
-        print(f"array_layout: {error}", file=sys.stderr)
-        return 1
-    for line in size_lines(cell.name, paint, info):
-        print(line)
-    return 0
+    return writer_main("array_layout", "write the Magic Tcl of the bitcell array", build, size_lines, argv)
 
 
 if __name__ == "__main__":

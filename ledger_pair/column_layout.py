@@ -1,12 +1,10 @@
 """Bitcell tile, strap row, precharge set and the 64-row column (doc/bitcell.md, section Layout)."""
 
-import argparse
-import os
 import sys
 
 from . import cells
 from . import rules as r
-from .layout import CONTACT_PITCH, LayoutError, Paint, tap_strip, write_tcl
+from .layout import CONTACT_PITCH, LayoutError, Paint, tap_strip, writer_main
 
 # All coordinates are 5 nm grid units. The tile is point-symmetric: turning it
 # half a turn about its centre swaps the left and right halves, BL with BLB
@@ -453,21 +451,7 @@ def size_lines(name, paint, info):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="write the Magic Tcl of the bitcell, precharge or column")
-    parser.add_argument("cell")
-    parser.add_argument("outdir")
-    args = parser.parse_args(argv)
-    try:
-        cell, paint, info = build(args.cell)
-        if not os.path.isdir(args.outdir):
-            raise LayoutError(f"output folder {args.outdir} does not exist")
-        write_tcl(paint, cell.name, os.path.join(args.outdir, cell.name + ".tcl"))
-    except (KeyError, LayoutError, cells.RecordError) as error:
-        print(f"column_layout: {error}", file=sys.stderr)
-        return 1
-    for line in size_lines(cell.name, paint, info):
-        print(line)
-    return 0
+    return writer_main("column_layout", "write the Magic Tcl of the bitcell, precharge or column", build, size_lines, argv)
 
 
 if __name__ == "__main__":

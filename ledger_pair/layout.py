@@ -1,6 +1,8 @@
 """Layout primitives and the Magic Tcl writer."""
 
+import argparse
 import os
+import sys
 import tempfile
 from dataclasses import dataclass, field
 
@@ -242,3 +244,24 @@ def write_tcl(paint, cell, path):
     except OSError:
         os.unlink(temporary)
         raise
+
+
+def writer_main(program, description, build, size_lines, argv=None):
+    """Command line of a layout writer: CELL OUTDIR, the Tcl written whole, then the size lines printed."""
+    from . import cells
+
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("cell")
+    parser.add_argument("outdir")
+    args = parser.parse_args(argv)
+    try:
+        cell, paint, info = build(args.cell)
+        if not os.path.isdir(args.outdir):
+            raise LayoutError(f"output folder {args.outdir} does not exist")
+        write_tcl(paint, cell.name, os.path.join(args.outdir, cell.name + ".tcl"))
+    except (KeyError, LayoutError, cells.RecordError) as error:
+        print(f"{program}: {error}", file=sys.stderr)
+        return 1
+    for line in size_lines(cell.name, paint, info):
+        print(line)
+    return 0
