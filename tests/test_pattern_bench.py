@@ -207,7 +207,7 @@ def test_right_array_gives_no_wrong_bit(tmp_path, edits, least, least_split, set
     assert figures["write_mv"] == pytest.approx(write, abs=15)
 
 
-# wrong bits, counted by hand
+# wrong bits, counted from the four patterns
 #
 # A cell stuck at Q = 1 in row 9 of column 0 reads wrong where it should hold 0: both
 # reads of all-0, and both of the inverse checkerboard, where row + column is odd.

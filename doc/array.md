@@ -120,7 +120,7 @@ Every bit reads right at every corner. The lowest split falls at the two ss corn
 
 | check | what it shows | where |
 |---|---|---|
-| stand-in arrays | Behavioural arrays of the same ports, written and read through the bench's own drivers. A right array gives no wrong bit, in two versions whose weakest cell, slowest output, largest amplifier residue and least written cell sit in opposite columns, and each figure picks the right one and agrees with its hand value. A cell stuck at Q = 1, a cell that flips on every read and two bits just past the 90% and 10% limits give exactly the 10 wrong bits counted by hand, while two bits just inside them read right. A missing or undriven output, a missing amplifier or cell net, a wordline that does not rise, a run that stops early, an array with no operating point and a missing array fail. | tests/test_pattern_bench.py |
+| stand-in arrays | Behavioural arrays of the same ports, written and read through the bench's own drivers. A right array gives no wrong bit, in two versions whose weakest cell, slowest output, largest amplifier residue and least written cell sit in opposite columns, and each figure picks the right one and agrees with its hand value. A cell stuck at Q = 1, a cell that flips on every read and two bits just past the 90% and 10% limits give exactly the 10 wrong bits that the four patterns predict for them, while two bits just inside them read right. A missing or undriven output, a missing amplifier or cell net, a wordline that does not rise, a run that stops early, an array with no operating point and a missing array fail. | tests/test_pattern_bench.py |
 | time step | The same deck with a 10 ps step instead of 100 ps, in copies of the sign-off run folders: at ss, 1.08 V, 125 C no wrong bit either way, lowest split 107.55 against 107.38 mV, wordline to SAE 78.0 against 77.9 ps, settle 178.9 against 178.7 ps, restore 1.93 against 1.74 mV and write 928 against 777 mV; at ss, 1.08 V, -55 C no wrong bit, 110.73 against 111.04 mV, 78.8 against 78.8 ps, 275.8 against 295.7 ps, 0.84 against 0.69 mV and 1002 against 798 mV. The split and the wordline timing agree within 0.3%. The 100 ps step reads the write up to 20% lower and the settle up to 7% longer, both on the safe side, and the restore 0.2 mV lower. | `sed 's/^tran 100p/tran 10p/'` on run.sp of build/signoff/pattern17b |
 
 ### What the test does not cover
