@@ -129,6 +129,22 @@ Third review: the strip floorplan, the timer's word load and the floors
      - The strip floorplan is drawn as a left half and its mirror, with one crossing per pair at the axis (tests/test_layout.py checks that all else is mirror-symmetric). The symmetry test passes on both cells, and offset_systematic is 0.60 to 0.75 mV at all 17 corners in the sign-off run of this tree, against 0.00 mV on the schematic (doc/offset.md).
      - covered
 
+Fourth review: the closure of the amplifier and the timer's word
+-----------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 44 10
+
+   * - #
+     - finding
+     - test or run
+     - state
+   * - 23
+     - The amplifier was judged at an SAE edge that no driver of a word delivers.
+     - The benches ramp SAE in 20 ps. With a 60 ps edge the delay fails at ss, 1.08 V, -55 C. Pending row readpath:spec:delay.
+     - failing
+
 Cases of the second review
 --------------------------
 

@@ -125,4 +125,4 @@ Every bit reads right at every corner. The lowest split falls at the two ss corn
 
 ### What the test does not cover
 
-The bench runs without mismatch, as the locked row asks. With the timing above the latch holds only a small part of the bitline split when SAE rises at the ss corners at 1.08 V (about 22 mV in scratch probes of the extracted array), which is about three times the amplifier's offset sigma of 6.4 to 7.3 mV, so the margin against mismatch is thin there and no sample with mismatch has been run. That lag is the open review row on the latch split (design review, case 13), which the wider pass PMOS of the amplifier's closure addresses. The scratch probes also showed both bitlines kicked 70 to 170 mV above VDD as PCB rises and the precharge PMOS turn off. The bench reads each split as SAE crosses VDD/2, long after the kick has decayed, and no row reads the kick itself.
+The bench runs without mismatch, as the locked row asks. With the timing above the latch holds only a small part of the bitline split when SAE rises at the ss corners at 1.08 V (about 22 mV in scratch probes of the extracted array), which is about three times the amplifier's offset sigma of 6.4 to 7.3 mV, so the margin against mismatch is thin there. With mismatch, a 90 mV split at SAE, the bitline still falling at the column's read slope and SAE from a kit sg13g2_buf_8 driving two amplifiers, some of the 40 fixed seeds read the wrong value at several corners, tt among them. The lag of the latch behind the bitlines is the open review row on the latch split (design review, case 13), which the wider pass PMOS of the amplifier's closure addresses. The scratch probes also showed both bitlines kicked 70 to 170 mV above VDD as PCB rises and the precharge PMOS turn off. The bench reads each split as SAE crosses VDD/2, long after the kick has decayed, and no row reads the kick itself.

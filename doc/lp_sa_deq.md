@@ -9,7 +9,7 @@ SM and SMB are separate nodes with one footer each. A common tail would let the 
 | port | direction | function |
 |---|---|---|
 | BL, BLB | inout | bitline pair, precharged high |
-| SAE | input | sense enable, active high |
+| SAE | input | sense enable, active high. The delay and wake figures hold for a rise of 20 ps from 0 to 100%, the edge of the benches. |
 | PD | input | power-down, active high |
 | Q, QB | output | read data and its complement |
 | VDD, VSS | supply | 1.2 V nominal and ground |

@@ -59,7 +59,7 @@ From the sign-off run of this tree with the sizing module's record (`signoff run
 | sf_1v08_125 | 130.8 | 133.0 | 13.8 | 47.5 | 0.66 | 0.039 | 0.056 |
 | ss_1v08_125 | 179.2 | 182.8 | 15.0 | 53.4 | 0.64 | 0.010 | 0.018 |
 
-The delay meets the row at the 16 corners that give a figure, 191.7 ps at ss, 1.08 V, -55 C being the slowest. With the starting sizes it missed at both ss, 1.08 V corners (218.7 and 224.3 ps). At ff, 1.32 V, 125 C the read resolves in about 75 ps, but the other output has risen to 0.149 V (11% of VDD) when the expected one crosses VDD/2, so no delay is counted there. lp_sa_conv also loses its figure at fs and sf, 1.32 V, 125 C (0.134 and 0.140 V against 0.132 V).
+With the bench's 20 ps SAE edge the delay meets the row at the 16 corners that give a figure, 191.7 ps at ss, 1.08 V, -55 C being the slowest. With a slower edge (the 60 ps of the pattern bench, or a kit sg13g2_buf_8 driving the two amplifiers of lp_array16x2) the delay at ss, 1.08 V, -55 C fails the 200 ps row. With the starting sizes it missed at both ss, 1.08 V corners (218.7 and 224.3 ps). At ff, 1.32 V, 125 C the read resolves in about 75 ps, but the other output has risen to 0.149 V (11% of VDD) when the expected one crosses VDD/2, so no delay is counted there. lp_sa_conv also loses its figure at fs and sf, 1.32 V, 125 C (0.134 and 0.140 V against 0.132 V).
 
 The figures show where the time goes. The losing latch source crosses VDD/2 9 to 15 ps after SAE and the losing latch node 23 to 54 ps after it, so the latch has decided well within the first third of the delay. The rest is the output inverter waiting for the losing node to fall far enough, while the winning node sags to 0.59 to 0.79 V before the latch PMOS pull it back. That sag is also what lifts the other output. The winning node drives the other inverter, whose PMOS turns on as its gate falls more than a threshold below VDD, and at ff and 125 C the PMOS is strong enough to lift the other output past 10% of VDD before the expected output reaches VDD/2. The sizing module's record shortened the latch PMOS and the footers and raised the inverter threshold, the levers of the section "Where the delay and the energy go" of the read-path plan, which won the ss corners. A shorter latch NMOS also keeps the winning node higher (Sizing of lp_sa_deq, section Probes), but the module does not see that effect.
 
