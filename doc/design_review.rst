@@ -142,7 +142,7 @@ Fourth review: the closure of the amplifier and the timer's word
      - state
    * - 23
      - The amplifier was judged at an SAE edge that no driver of a word delivers.
-     - The benches ramp SAE in 20 ps. With a 60 ps edge the delay fails at ss, 1.08 V, -55 C. Pending row readpath:spec:delay.
+     - The amplifier benches ramp SAE in 20 ps. With a 60 ps edge the delay fails at ss, 1.08 V, -55 C. Pending row readpath:spec:delay.
      - failing
 
 Cases of the second review
